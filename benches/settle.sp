@@ -1,0 +1,60 @@
+Column settling: a dark row, a full-scale row and a dark row read in sequence
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/column.spice
+.include fixtures/photodiode.spice
+.include fixtures/row_driver.spice
+.include fixtures/next_stage.spice
+.include generated/column_dut.spice
+.include generated/photodiodes.spice
+.include generated/idle_rows.spice
+.include common.spice
+
+.param vdd=1.8
+* Photodiodes integrate here, so gmin must not drain them.
+.option gmin=1e-15
+
+* STROBE
+* Row 1 is discharged by about 250 mV between its reset and its read.
+.param istrobe=9n
+istrobe PD1 0 pwl(0 0 1700n 0 1701n {istrobe} 2500n {istrobe} 2501n 0)
+
+* CONTROLS
+vcal cal_in 0 0
+vd5 d5_in 0 0
+vd4 d4_in 0 0
+vd3 d3_in 0 0
+vd2 d2_in 0 0
+vd1 d1_in 0 0
+vd0 d0_in 0 0
+
+* ROW SEQUENCE
+* Rows 0, 1 and 2 are reset in turn, row 1 is exposed, then all three are read with the frame's timing.
+vsel0 sel_in0 0 pwl(0 0 103n 0 105n {vdd} 600n {vdd} 602n 0 2603n 0 2605n {vdd} 3100n {vdd} 3102n 0)
+vsel1 sel_in1 0 pwl(0 0 603n 0 605n {vdd} 1100n {vdd} 1102n 0 3103n 0 3105n {vdd} 3600n {vdd} 3602n 0)
+vsel2 sel_in2 0 pwl(0 0 1103n 0 1105n {vdd} 1600n {vdd} 1602n 0 3603n 0 3605n {vdd} 4100n {vdd} 4102n 0)
+vrst0 rst_in0 0 pwl(0 0 250n 0 252n {vdd} 450n {vdd} 475n 0 2750n 0 2752n {vdd} 2950n {vdd} 2975n 0)
+vrst1 rst_in1 0 pwl(0 0 750n 0 752n {vdd} 950n {vdd} 975n 0 3250n 0 3252n {vdd} 3450n {vdd} 3475n 0)
+vrst2 rst_in2 0 pwl(0 0 1250n 0 1252n {vdd} 1450n {vdd} 1475n 0 3750n 0 3752n {vdd} 3950n {vdd} 3975n 0)
+vrstmode rstmode_in 0 pwl(0 0 250n 0 252n {vdd} 500n {vdd} 502n 0 750n 0 752n {vdd} 1000n {vdd} 1002n 0 1250n 0 1252n {vdd} 1500n {vdd} 1502n 0 2750n 0 2752n {vdd} 3000n {vdd} 3002n 0 3250n 0 3252n {vdd} 3500n {vdd} 3502n 0 3750n 0 3752n {vdd} 4000n {vdd} 4002n 0)
+
+* NEXT STAGE
+vmeas IOUT_LOAD IOUT 0
+xnext IOUT_LOAD VNEXT 0 next_stage
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vmeas) v(SEL1) v(SEL2) v(PD1)
+tran 1n 4150n
+meas tran pd_reset find v(PD1) at=1650n
+meas tran pd_read find v(PD1) at=3200n
+let swing_mv = (pd_reset - pd_read) * 1000
+print swing_mv
+let iout = i(vmeas)
+let sel1 = v(SEL1)
+let sel2 = v(SEL2)
+wrdata settle.dat iout sel1 sel2
+.endc
+.end

@@ -1,0 +1,71 @@
+"""Settling, sampled reads and the worst of a set, on sampled waveforms."""
+
+import bisect
+
+
+class MeasureError(Exception):
+    """The waveform does not hold what the measurement needs."""
+
+
+def value_at(times, values, when):
+    """Linear interpolation of values at the time when, which must lie inside the waveform."""
+    if not times[0] <= when <= times[-1]:
+        raise MeasureError(f"time {when:.4g} s lies outside the waveform ({times[0]:.4g} to {times[-1]:.4g} s)")
+    index = bisect.bisect_right(times, when)
+    if index >= len(times):
+        return values[-1]
+    left, right = times[index - 1], times[index]
+    share = (when - left) / (right - left)
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def crossings(times, values, level, rising=True, start=None, stop=None):
+    """Interpolated times at which values cross level in one direction, within [start, stop]."""
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0 <= after) if rising else (before > 0 >= after):
+            when = times[index - 1] + (times[index] - times[index - 1]) * before / (before - after)
+            if (start is None or when >= start) and (stop is None or when <= stop):
+                found.append(when)
+    return found
+
+
+def settling_time(times, values, start, end, tolerance=0.005):
+    """Time from start until values stay within tolerance of the step (value at end less value at start).
+
+    The final value is the one at end. The result is 0 when the waveform never leaves the band after start.
+    """
+    if not start < end:
+        raise MeasureError("the settling window ends before it starts")
+    initial, final = value_at(times, values, start), value_at(times, values, end)
+    step = final - initial
+    if step == 0:
+        raise MeasureError("no step between the start and the end of the window")
+    band = tolerance * abs(step)
+    last_outside = start
+    for when, value in zip(times, values):
+        if start <= when <= end and abs(value - final) > band:
+            last_outside = when
+    if last_outside == start:
+        return 0.0
+    # interpolate the last exit from the band
+    index = times.index(last_outside)
+    if index + 1 < len(times) and times[index + 1] <= end:
+        edge = final + band if values[index] > final else final - band
+        left, right = values[index], values[index + 1]
+        if left != right:
+            last_outside += (times[index + 1] - times[index]) * (left - edge) / (left - right)
+    return last_outside - start
+
+
+def sampled(times, values, strobe, threshold):
+    """Values at each rising crossing of strobe through threshold."""
+    return [value_at(times, values, when) for when in crossings(times, strobe, threshold, rising=True)]
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    if not values:
+        raise MeasureError("no values to take the worst of")
+    return max(values, key=abs)

@@ -1,0 +1,69 @@
+Design notes
+============
+
+Each design failure met while building the column is kept here with its cause and its fix.
+Figures name the run that gave them.
+
+Photodiode junction with no capacitance
+---------------------------------------
+
+- Failure: a photodiode given ``area=25e-12`` had no capacitance and no leakage.
+- Cause: the kit's ``sky130_fd_pr__diode_pw2nd_05v5`` takes its area in square micrometres and its
+  perimeter in micrometres, as its MOS devices take W and L.
+- Fix: ``area=25 perim=20`` for the 5 um x 5 um junction, which gives 25.8 fF at 0.7 V reverse
+  (pixel block run at tt, hand deck).
+
+Reset injection larger than the review's estimate
+-------------------------------------------------
+
+- Failure: with MR at 0.42/0.5 um, the gate falls 11.6 mV when RST falls with a 25 ns edge at tt,
+  about 0.42 uA of dark offset where the review assumed 0.28 uA.
+- Cause: about 4.5 mV of the step is MR's overlap coupling after it turns off, which a slower edge
+  cannot return to COL. The channel charge grows with L.
+- Fix: MR at 0.42/0.35 um, which still passes the reset level at ss, 1.62 V, 0 C (on-resistance
+  under 500 kohm up to 0.956 V on PD). The step is then 9.3 mV at tt and 8.1 mV at ss_cold, and
+  the centring current at S takes out the typical part (pixel block runs at tt and ss 1.62 V 0 C).
+
+Column supply cut off by a long subcircuit line
+-----------------------------------------------
+
+- Failure: in the first whole-column run the readout drew no current from VDD, VBP sat below
+  ground and every reset failed (``settle`` at tt, pd_reset 0.20 V).
+- Cause: ``column`` ended its 206-port ``.subckt`` line with ``VDD VSS``. With ``.param vdd``
+  defined, ngspice turned that port into a node literally named ``{vdd}``, which nothing drove.
+  The 15-port ``readout`` line with the same names was not affected.
+- Fix: ``VDD VSS`` come first in the port lists of ``column`` and of the logic fixture, and the
+  fixture's own parameter is called ``supply``.
+
+Calibration decided on a drifting DAC
+-------------------------------------
+
+- Failure: with the logic's reset released 300 ns after the supply ramp, the calibrate bench left
+  -300 nA of dark offset in 6 of 10 mismatch samples at tt. The trim codes clustered at 0.
+- Cause: the trim DAC's PMOS gate line (95 units of 0.42/8 um, about 2 pF) charges from its 1 uA
+  unit. Its output at code 0 was still moving by about 1 uA between 0.7 and 1.1 us, so the first
+  bits were decided on a transient. Probes on the DAC and comparator currents in sample 10 showed
+  the DAC sourcing 0.9 uA into S at code 0 where it settles near zero.
+- Fix: the benches hold the logic in reset for 2.2 us after the supply is up, as a power-on reset
+  would. A faster DAC bias is the better fix and is under way.
+
+Readout noise at full scale
+---------------------------
+
+- Failure: ``noise`` at tt gives 392 uV at dark and 4060 uV at full scale, against 1000 uV.
+- Cause: at a 250 mV swing MT carries about 0.15 uA, so its gm falls to 3.2 uS, seven times below
+  dark. The current noise at S is dominated by I_sub (2.0 mV alone, referred to the gate), the VBN
+  reference diode (1.9 mV), I_col (1.25 mV) and the VREG source (1.0 mV). The signal path is wider
+  than 20 MHz already, so more bandwidth does not help. With every source ideal and using all the
+  headroom, the thermal floor of the 13 uA that crosses S is still about 0.9 mV.
+- Attempts (hand decks copied from the sign-off run at tt, full scale only):
+
+  1. MIM decoupling of VBN (10 pF), VBP (5 pF) and VREG (1.8 pF): 3305 uV, but VBN then takes
+     about 3.7 us to come up from its 2 uA, which calibration cannot wait for.
+  2. A wider conveyor amplifier pair (0.5 to 4 um) on top of the caps: 3235 uV. Without the
+     VREG cap the faster loop passes more VREG noise into COL and the total rises to 4115 uV.
+  3. Decoupling sized for start-up (VBN 0.8 pF, VBP 1.8 pF, VREG 0.24 pF): 3564 uV, with VBN
+     settling in 1.09 us instead of 387 ns.
+
+- Status: the row stays open. Meeting it needs a smaller current at S at full scale or a narrower
+  noise band, which is an architecture change.

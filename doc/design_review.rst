@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was built. Each finding is listed with the case that
+breaks the plan, its severity, the fix and the run or test that covers it. The first eleven came
+from the review of the plan. The last three came from a second reading of the plan and the
+specification, and were checked against the first-cut transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Calibration resets row 0 only. Rows 1 to 63 keep their power-up gate at 0 V, read near
+       5 uA, and their open reset switches leak from COL during the search.
+     - high
+     - Calibration asserts RST on every row first. A reset pass gives each row its own reset
+       before the first frame.
+     - ``calibrate`` and ``frame`` benches
+   * - R2
+     - A trial code applied on the edge where the latch still decides the previous bit gives a
+       stale or metastable decision.
+     - high
+     - Two clocks a bit. The trial code is applied on the first, the comparator integrates in the
+       high half of the second and latches on its falling edge, and the register takes it on the
+       next rising edge. The comparator output enters the logic through one threshold.
+     - ``calibrate`` bench at every corner
+   * - R3
+     - A short MR does not settle the reset at ss_cold, and a long one injects a large offset.
+     - high
+     - MR near L = 0.5 um, and RST falls with a 25 ns edge while RSTMODE keeps the diode loop
+       closed. MC is an lvt device.
+     - ``transfer`` bench (``reset_error_mv``) at ss_cold
+   * - R4
+     - MR injection, the COL step and MT's channel-length modulation add up to 0.5 to 0.7 uA of
+       one sign before trim.
+     - high
+     - A fixed centring current at S, and a DAC range that covers the printed offset at every
+       corner and is never below 600 nA.
+     - ``trim`` bench at every corner, ``dark_offset`` row with 10 samples
+   * - R5
+     - The offset budget left out the injection spread between pixels and the full LSB of a
+       zero-threshold search.
+     - medium
+     - The comparator threshold sits half an LSB off zero. The pixel spread has its own budget
+       line.
+     - ``frame`` bench with 3 samples, ``calibrate`` reads four rows
+   * - R6
+     - An overexposed gate below ground turns MR on, which draws its photocurrent from COL.
+     - medium
+     - None in the circuit. A static scene cancels through the reset, and the datasheet will
+       state the error of a changing scene.
+     - scene-change run, not built yet
+   * - R7
+     - The default gmin of 1e-12 S across the photodiode adds more dark signal than the bench's
+       own dark current.
+     - medium
+     - gmin of 1e-15 S in every deck where a pixel integrates.
+     - ``settle``, ``transfer``, ``trim``, ``calibrate``, ``frame`` decks
+   * - R8
+     - A mirror sized for matching has a 300 fF gate line and settles too slowly at a bright
+       pixel.
+     - medium
+     - The mirror is sized for settling (gate line at most 150 fF), and the DAC range absorbs
+       the larger spread.
+     - ``settle`` bench at every corner
+   * - R9
+     - A long non-overlap hides the dark-to-full-scale step, and the step back into the diode
+       load is never measured.
+     - medium
+     - Non-overlap of about 3 ns, settling timed from row select on the real sequence, and the
+       step back to dark printed.
+     - ``settle`` bench (``t_settle_ns``, ``t_settle_to_dark_ns``)
+   * - R10
+     - At full scale the gate-referred noise rises, because MT's gm falls about six times.
+     - medium
+     - The noise bench evaluates dark and full scale and prints the worst.
+     - ``noise`` bench
+   * - R11
+     - The benches need 150 to 210 CPU minutes over four corners.
+     - medium
+     - Bounded simulated times, one thread a run, run times recorded.
+     - CI run time in the README
+   * - C1
+     - The all-row reset loads COL with 64 gates. Releasing it leaves row 0 up to 1 uA off, and
+       the search trims an error that later single-row resets do not have.
+     - high
+     - After the all-row reset, row 0 is reset alone with the readout's RST and RSTMODE timing
+       before the search starts.
+     - ``calibrate`` bench
+   * - C2
+     - ``dark_offset`` read only row 0, the pixel that the trim had just nulled, so the spread
+       between pixels never entered the figure.
+     - high
+     - ``column_ctrl`` takes a row count. The calibrate bench sequences four rows after
+       calibration and prints the worst dark row, each read after its own reset.
+     - ``calibrate`` bench
+   * - C3
+     - A negative dark offset pushes current into IOUT, which rises to VDD over a few dark rows,
+       and a dim row that follows settles too slowly.
+     - medium
+     - The subtractor switches a 2 uA sink onto IOUT while RSTMODE is high, so the next stage's
+       diode is held conducting between reads. No bench shows it yet.
+     - not covered yet, listed in ``signoff/pending``
