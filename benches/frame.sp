@@ -12,6 +12,7 @@ Whole column with its logic: calibration, reset pass and one 64-row frame
 .param vdd=1.8
 * Photodiodes integrate here, so gmin must not drain them.
 .option gmin=1e-15
+.option klu
 
 * SUPPLIES
 vdd VDD 0 pwl(0 0 100n {vdd})
@@ -19,10 +20,10 @@ vdig VDIG 0 pwl(0 0 100n {vdd})
 ibias IBIAS 0 pwl(0 0 100n 5u)
 
 * CLOCK AND RESET
-* The power-on reset holds the logic for 2.2 us after the supply is up, as in the calibrate bench.
+* The power-on reset holds the logic for 0.9 us after the supply is up, as in the calibrate bench.
 vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk clk_src CLK 200
-vrst_n rst_src 0 pwl(0 0 2300n 0 2301n {vdd})
+vrst_n rst_src 0 pwl(0 0 1000n 0 1001n {vdd})
 rrst_n rst_src RST_N 200
 xbuf_ck CLK 0 0 VDIG VDIG CK sky130_fd_sc_hd__buf_2
 
@@ -36,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vmeas) v(SAMPLE)
-tran 2n 54950n uic
+tran 2n 53650n uic
 let iout = i(vmeas)
 let sample = v(SAMPLE)
 wrdata frame.dat iout sample

@@ -49,7 +49,7 @@ def control(name):
             + f"\n+ {name} supply={{vdd}}\n")
 
 
-def frame_photodiodes(done_ns=4050, pass_ns=300, strobe_ns=100, strobe_amps="68n"):
+def frame_photodiodes(done_ns=2750, pass_ns=300, strobe_ns=100, strobe_amps="68n"):
     """Row kinds repeat dark, low light (100 pA) and full scale; a full-scale row gets one strobe
     right after its own reset in the reset pass."""
     lines = []

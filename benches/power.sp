@@ -13,6 +13,7 @@ Column power over six row cycles of dark rows
 .param vdd=1.8
 * Photodiodes integrate here, so gmin must not drain them.
 .option gmin=1e-15
+.option klu
 
 * CONTROLS
 vcal cal_in 0 0

@@ -13,6 +13,7 @@ Column settling: a dark row, a full-scale row and a dark row read in sequence
 .param vdd=1.8
 * Photodiodes integrate here, so gmin must not drain them.
 .option gmin=1e-15
+.option klu
 
 * STROBE
 * Row 1 is discharged by about 250 mV between its reset and its read.

@@ -13,6 +13,7 @@ Column transfer: Iout against the measured gate swing, and reset settling
 .param vdd=1.8
 * Photodiodes integrate here, so gmin must not drain them.
 .option gmin=1e-15
+.option klu
 
 * EXPOSURE
 * After a long first reset, 5 nA discharges row 0 while it is read.

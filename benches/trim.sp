@@ -13,6 +13,7 @@ Trim range: a dark row read at DAC codes 0, -32 and +31
 .param vdd=1.8
 * Photodiodes integrate here, so gmin must not drain them.
 .option gmin=1e-15
+.option klu
 
 * CONTROLS
 vcal cal_in 0 0

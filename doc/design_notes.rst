@@ -44,8 +44,24 @@ Calibration decided on a drifting DAC
   unit. Its output at code 0 was still moving by about 1 uA between 0.7 and 1.1 us, so the first
   bits were decided on a transient. Probes on the DAC and comparator currents in sample 10 showed
   the DAC sourcing 0.9 uA into S at code 0 where it settles near zero.
-- Fix: the benches hold the logic in reset for 2.2 us after the supply is up, as a power-on reset
-  would. A faster DAC bias is the better fix and is under way.
+- Fix: the DAC's reference is now four bias units (4 uA) into a 128-unit diode, at the same ratio,
+  and a start-up pull-down discharges its gate line while the line sits near VDD. Its output
+  settles within 5 nA in 0.43 to 0.54 us from the supply ramp over the three corners (hand decks
+  with a stand-in bias and tight tolerances). The benches hold the logic in reset for 0.9 us after
+  the supply is up, as a power-on reset would, so the search never starts on a moving bias.
+
+Trim DAC and comparator over their budget lines
+-----------------------------------------------
+
+- Failure: the offset budget gives the DAC's DNL at the found code and the comparator's offset
+  15 nA each at 3 sigma. The DAC's code -1 to 0 step has a 3 sigma of 18 nA (20 mismatch seeds),
+  and the comparator's threshold 17.5 nA about a mean of 16.5 nA (10 seeds). The systematic
+  threshold moves from +19.5 nA at tt to +25.5 nA at ss_cold and +10.5 nA at ff_hot, where
+  15.6 nA was intended (hand decks at each corner).
+- Cause: the DAC's mismatch follows the units' overdrive more than their area, so wider units were
+  worse and longer ones slow the start-up. The comparator's spread was not split between its
+  input pair and its half-LSB sink.
+- Status: no fix yet. The ``dark_offset`` row carries both, and its result is in the README.
 
 Readout noise at full scale
 ---------------------------
