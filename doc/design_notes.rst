@@ -83,3 +83,16 @@ Readout noise at full scale
 
 - Status: the row stays open. Meeting it needs a smaller current at S at full scale or a narrower
   noise band, which is an architecture change.
+
+Frame bench over its time-out
+-----------------------------
+
+- Failure: the 54 us frame bench did not finish within 20 minutes at tt while other runs shared the
+  cores, so ``function_frame`` had no value.
+- Cause: about 550 BSIM4 devices, the logic's edges every 50 ns and reltol 1e-4 make each
+  microsecond cost about 45 s of one core. A looser reltol (1e-3) and a 10 ns step cap were tried
+  on the calibrate bench: they moved the dark offsets of the mismatch samples by 30 to 60 nA, and
+  one run in four stopped with d_cosim's "time reversal" error, so neither was kept.
+- Fix: the transient benches use ngspice's KLU solver, which gave the same figures (8.48 against
+  8.51 nA of dark offset, 4.4268 uA of full-scale read, calibrate at tt) in about two thirds of the
+  time. The frame bench keeps a 2 ns step cap and has 60 minutes.
