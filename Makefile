@@ -46,7 +46,13 @@ benches/fixtures/control4.spice: benches/fixtures/control.py
 benches/generated/column_dut.spice: benches/generate.py
 	$(PYTHON) $<
 
-test: all
+# the Python packages that the tests use, installed once per requirements list
+build/requirements.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: all build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -31,18 +31,19 @@ def crossings(times, values, level, rising=True, start=None, stop=None):
     return found
 
 
-def settling_time(times, values, start, end, tolerance=0.005):
-    """Time from start until values stay within tolerance of the step (value at end less value at start).
+def settling_time(times, values, start, end, tolerance=0.005, scale=None):
+    """Time from start until values stay within tolerance of the final value, the value at end.
 
-    The final value is the one at end. The result is 0 when the waveform never leaves the band after start.
+    The band is tolerance times the final value, as the specification words its settling; a step
+    that ends near zero gives the level it is measured against as scale instead. The result is 0
+    when the waveform never leaves the band after start.
     """
     if not start < end:
         raise MeasureError("the settling window ends before it starts")
-    initial, final = value_at(times, values, start), value_at(times, values, end)
-    step = final - initial
-    if step == 0:
-        raise MeasureError("no step between the start and the end of the window")
-    band = tolerance * abs(step)
+    final = value_at(times, values, end)
+    band = tolerance * abs(final if scale is None else scale)
+    if band == 0:
+        raise MeasureError("the final value is zero: give the level to settle against as scale")
     last_outside = start
     for when, value in zip(times, values):
         if start <= when <= end and abs(value - final) > band:

@@ -96,3 +96,19 @@ Frame bench over its time-out
 - Fix: the transient benches use ngspice's KLU solver, which gave the same figures (8.48 against
   8.51 nA of dark offset, 4.4268 uA of full-scale read, calibrate at tt) in about two thirds of the
   time. The frame bench keeps a 2 ns step cap and has 60 minutes.
+
+Settling band taken on the step instead of the final value
+----------------------------------------------------------
+
+- Failure: the first dim-row run (review case C3) gave 120 ns of settling at tt, although the row
+  was within 1 nA of its final value 100 ns after select.
+- Cause: the settling measure drew its band as 0.5% of the step, from the value at the select
+  edge. The select edge kicks Iout, and at that instant the kick passed close to the final value,
+  so the step and the band shrank to almost nothing. The specification asks for 0.5% of the final
+  value.
+- Fix: the band is 0.5% of the final value, or of a level given to the measure where the final
+  value is near zero (the dark row after the bright one settles to 0.5% of the bright row's
+  final value, the dim bench to 0.5% of the 4 uA full scale). A test holds a kick at the start
+  that passes through the final value. The dim bench also reads the next stage's diode current
+  itself, without the displacement current of the wire estimate beside it, which showed the
+  comparator's clock edges as 10 nA spikes.

@@ -104,6 +104,14 @@ specification, and were checked against the first-cut transistors.
      - A negative dark offset pushes current into IOUT, which rises to VDD over a few dark rows,
        and a dim row that follows settles too slowly.
      - medium
-     - The subtractor switches a 2 uA sink onto IOUT while RSTMODE is high, so the next stage's
-       diode is held conducting between reads. No bench shows it yet.
-     - not covered yet, listed in ``signoff/pending``
+     - Does not hold for the circuit as built. The dim bench reads four dark rows that push
+       100 nA into the real diode load, then a dim row: it settles to 0.5% of the 4 uA full
+       scale in 56 ns at tt and 76 ns at worst (ss_cold), and IOUT stays 0.14 V or more below
+       VDD at every corner (``signoff sim signoff/column.toml dim``, 2026-12-24). IOUT stops
+       short of VDD because the subtractor's output cascode leaves saturation and takes the
+       pushed current itself. Hand-edited copies of the tt and ff_hot runs with the 2 uA RSTMODE
+       sink on IOUT switched off settled in 32 ns and 9 ns, with IOUT at most 1.62 V and 1.84 V,
+       so the sink is not what holds IOUT, and it slows this row. The dim read moves by up to
+       35 nA (ff_hot) beyond the current pushed in, through the column's output conductance;
+       that figure is printed, not judged.
+     - ``dim`` bench, project row ``dim_after_dark``

@@ -26,7 +26,8 @@ def test_settling_doubles_with_the_time_constant():
 
 def test_settling_of_a_falling_step():
     times, values = exponential(10e-9, 0.0, initial=5e-6)
-    assert measure.settling_time(times, values, 1e-9, 199e-9) == pytest.approx(10e-9 * math.log(200), rel=0.02)
+    found = measure.settling_time(times, values, 1e-9, 199e-9, scale=5e-6)
+    assert found == pytest.approx(10e-9 * math.log(200), rel=0.02)
 
 
 def test_settling_sees_a_late_glitch():
@@ -35,10 +36,28 @@ def test_settling_sees_a_late_glitch():
     assert measure.settling_time(times, values, 1e-9, 199e-9) == pytest.approx(120e-9, abs=1e-9)
 
 
-def test_settling_needs_a_step():
-    times = [0, 1e-9, 2e-9, 3e-9]
+def test_settling_to_zero_needs_a_scale():
+    times = [0, 1e-9, 2e-9, 3e-9, 4e-9]
+    values = [5e-6, 5e-6, 0.0, 0.0, 0.0]
     with pytest.raises(measure.MeasureError):
-        measure.settling_time(times, [1, 1, 1, 1], 0, 3e-9)
+        measure.settling_time(times, values, 0.5e-9, 4e-9)
+    assert measure.settling_time(times, values, 0.5e-9, 4e-9, scale=5e-6) == pytest.approx(1.5e-9, abs=0.01e-9)
+
+
+def test_settling_band_is_a_share_of_the_final_value_not_of_the_step():
+    # from 4 uA to 5 uA with tau = 10 ns: the band is 25 nA, so the 1 uA step needs tau * ln(40),
+    # where a band on the step would need tau * ln(200)
+    times, values = exponential(10e-9, 5e-6, initial=4e-6)
+    found = measure.settling_time(times, values, 1e-9, 199e-9)
+    assert found == pytest.approx(10e-9 * math.log(40), rel=0.03)
+
+
+def test_settling_ignores_a_spike_at_the_start():
+    # a kick at the select edge that passes through the final value must not shrink the band
+    times, values = exponential(10e-9, 400e-9, initial=0.0)
+    values = [value + (450e-9 if t <= 1.2e-9 else 0) for t, value in zip(times, values)]
+    found = measure.settling_time(times, values, 1e-9, 199e-9)
+    assert found == pytest.approx(10e-9 * math.log(200), rel=0.03)
 
 
 def test_window_outside_the_waveform_fails():

@@ -63,7 +63,7 @@ ngspice, xschem and Icarus Verilog. Only a run whose last line is SIGNOFF PASS i
 
 ```
 make column      # the whole column at tt: calibration, reset pass and a 64-row frame, figures printed
-make test        # netlists, logic and the measurement tests
+make test        # netlists, logic, the Python packages of requirements.txt and the measurement tests
 ```
 
 `.ci/run` installs the Python packages, runs `make test`, then `signoff run` on every
