@@ -27,7 +27,37 @@ then the row sequence (five 100 ns clocks a row, Iout valid 100 ns after row sel
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of 2026-12-24 on commit 9da0a14 (`.ci/run` on a clean clone, `signoff run
+signoff/column.toml`, verdict SIGNOFF OPEN). Where a row has mismatch samples, the worst sample of
+the corner is given.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|
+| settling, dark to full scale | at most 100 ns | 40.7 | 42.2 | 50.9 | 37.8 | met |
+| settling, stretch | at most 50 ns | 40.7 | 42.2 | 50.9 | 37.8 | missed at ss_hot (stretch, gates nothing) |
+| cal_clocks | at most 20 clocks | 18 | 18 | 18 | 18 | met |
+| dark_offset, 10 samples | at most 100 nA | 45.2 | 33.4 | 37.8 | 51.0 | met |
+| offset_before_trim | printed, nA | 4.7 | -111.8 | -192.9 | 14.7 | printed |
+| trim_range | at least 600 nA | 969 | 925 | 928 | 1010 | met |
+| full_scale | at least 4.0 uA | 4.43 | 4.35 | 4.21 | 4.46 | met |
+| noise | at most 1000 uV rms | 3973 | 3505 | 2331 | 3865 | missed, pending |
+| power | at most 180 uW, tt | 66.2 | | | | met |
+| function_corners | at least 4.0 uA | 4.43 | 4.38 | 4.19 | 4.50 | met |
+| function_frame, 3 samples | at most 100 nA, tt | 60.0 | | | | met |
+| loop_stability | at least 60 deg | 68.0 | 69.2 | 72.0 | 63.9 | met |
+| dim_after_dark (project row) | at most 100 ns | 56.4 | 75.7 | 57.8 | 36.5 | met |
+| model_agreement, fpn_stretch | | | | | | model not built yet |
+| logic_bench, logic_reset | | | | | | RTL bench not built yet |
+| flow_setup_slack, flow_hold_slack, flow_violations | | | | | | flow not built yet |
+
+The noise row misses at full scale (dark alone is 382 to 475 uV in the same run); the reason and
+three recorded attempts are in `doc/design_notes.rst`. The whole column with its logic reads a
+64-row frame at tt with its worst dark row at 60.0 nA; its low-light rows average 2.69 to 2.90 uA
+and its full-scale rows read 4.35 uA or more over the three samples (printed by the frame bench).
+The calibrate bench's full-scale row has a fixed exposure, so its gate swing is 249 mV at tt but
+218 to 225 mV at the slow corners and 283 mV at ff_hot (printed as `fs_swing_mv`). At the slow
+corners function_corners is therefore read below the 250 mV swing, on the safe side; at ff_hot it
+is read above it, and the transfer bench, at exactly 250 mV, gives 4.46 uA there.
 
 Every figure above comes from the schematic (first-cut transistors, estimated wire loads), not from
 an extracted layout. Rows still missed, cells not drawn and faults not yet planted are listed in
@@ -69,7 +99,9 @@ make test        # netlists, logic, the Python packages of requirements.txt and 
 `.ci/run` installs the Python packages, runs `make test`, then `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`.
 
-CI_TIME
+`.ci/run` on a clean clone of commit 9da0a14 with an empty HOME took 37 minutes on 8 cores
+(2207 s, of which `signoff run` 2202 s; the three frame runs, about 22 minutes each in parallel,
+set the length). The plan aims at 30 minutes and the limit is 100.
 
 ## Documents
 
