@@ -14,15 +14,16 @@ from . import measure, waveform
 CLOCK_NS = 100.0
 
 
-def settle(folder, rows, scale=None):
+def settle(folder, rows):
     """Settling of Iout after the select of the bright row and of the dark row that follows it.
 
-    Each settles to 0.5% of the bright row's final value, or of scale (amperes) where it is given.
+    The bright row settles to 0.5% of its own final value, and the dark row, whose final value is
+    near zero, to 0.5% of the bright row's.
     """
     data = waveform.read(Path(folder) / "settle.dat", ["iout", f"sel{rows[0]}", f"sel{rows[1]}"])
     times, iout = next(iter(data.values())), data["iout"]
     figures = {}
-    fixed = scale is not None
+    scale = None
     for name, row in (("t_settle_ns", rows[0]), ("t_settle_to_dark_ns", rows[1])):
         select = data[f"sel{row}"]
         level = (max(select) + min(select)) / 2
@@ -31,12 +32,10 @@ def settle(folder, rows, scale=None):
             raise measure.MeasureError(f"SEL{row} never rises")
         start = edges[-1]
         end = start + 145e-9
-        # the dark row settles to 0.5% of the bright row's final value, since its own is near zero
         figures[name] = measure.settling_time(times, iout, start, end, scale=scale) * 1e9
         final = measure.value_at(times, iout, end)
         figures[name.replace("t_settle", "iout_final").replace("_ns", "_ua")] = final * 1e6
-        if not fixed:
-            scale = final
+        scale = final
     return figures
 
 
@@ -76,8 +75,6 @@ def main(argv=None):
     parser.add_argument("bench", choices=["settle", "calibrate", "frame"])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--rows", default="", help="settle: bright and following dark row; frame: row kinds, e.g. d,l,f")
-    parser.add_argument("--scale-ua", type=float, default=None,
-                        help="settle: settle to 0.5%% of this current instead of the bright row's final value")
     parser.add_argument("--reads", type=int, default=0, help="calibrate, frame: how many reads the deck makes")
     arguments = parser.parse_args(argv)
     if not arguments.folder:
@@ -97,10 +94,7 @@ def run(arguments):
         rows = [int(row) for row in arguments.rows.split(",")]
         if len(rows) != 2:
             raise ValueError("settle needs --rows BRIGHT,DARK")
-        scale = None if arguments.scale_ua is None else arguments.scale_ua * 1e-6
-        if scale is not None and scale <= 0:
-            raise ValueError("--scale-ua must be positive")
-        return settle(arguments.folder, rows, scale)
+        return settle(arguments.folder, rows)
     reads = row_reads(arguments.folder, arguments.bench)
     if arguments.reads and len(reads) != arguments.reads:
         raise measure.MeasureError(f"{len(reads)} reads where the sequence makes {arguments.reads}")

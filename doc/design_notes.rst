@@ -112,3 +112,25 @@ Settling band taken on the step instead of the final value
   that passes through the final value. The dim bench also reads the next stage's diode current
   itself, without the displacement current of the wire estimate beside it, which showed the
   comparator's clock edges as 10 nA spikes.
+- Effect on the settle bench: its dark row reads a few tens of nA, so the band on the final value
+  is slightly wider than the one on the step. ``settling`` moved from 41.5 to 40.7 ns at tt and
+  from 51.8 to 50.9 ns at ss_hot (CI runs of commits 34dcca4 and 9da0a14).
+- A band of 0.5% of the 4 uA full scale was tried for the dim row and dropped: the specification
+  words settling against the final value, and the dim row misses that (next note).
+
+Dim row after dark rows too slow at the slow corners
+----------------------------------------------------
+
+- Failure: the ``dim`` bench (review case C3) reads a dim row after four dark rows that push
+  100 nA into IOUT. To 0.5% of its final value the dim row needs 99 ns at tt, 124 ns at ss_cold,
+  135 ns at ss_hot and 76 ns at ff_hot, against 100 ns (sign-off run of the dim bench,
+  2026-12-24).
+- Cause: the next stage's input is a diode, and at a few hundred nA its gm is about I/(n Vt),
+  8 to 15 uS, against an estimated 100 fF on IOUT and S: a time constant of 7 to 12 ns, of which
+  0.5% takes 5.3, after IOUT has slewed from where the dark row left it. With nothing pushed the same row takes 76, 95,
+  117 and 64 ns (hand copies of the runs with the push set to zero); the push lowers the current
+  further and leaves IOUT higher at select, which adds 12 to 29 ns. The 2 uA RSTMODE sink on IOUT
+  pulls IOUT down during each reset and makes the row slower still: without it, 92 ns at tt and
+  42 ns at ff_hot (hand copies).
+- Status: no fix yet, listed in ``signoff/pending``. Candidates: drop the RSTMODE sink, or agree a
+  keep-alive current with the next stage so that its diode never runs at a few hundred nA.

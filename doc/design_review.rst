@@ -104,14 +104,16 @@ specification, and were checked against the first-cut transistors.
      - A negative dark offset pushes current into IOUT, which rises to VDD over a few dark rows,
        and a dim row that follows settles too slowly.
      - medium
-     - Does not hold for the circuit as built. The dim bench reads four dark rows that push
-       100 nA into the real diode load, then a dim row: it settles to 0.5% of the 4 uA full
-       scale in 56 ns at tt and 76 ns at worst (ss_cold), and IOUT stays 0.14 V or more below
-       VDD at every corner (``signoff sim signoff/column.toml dim``, 2026-12-24). IOUT stops
-       short of VDD because the subtractor's output cascode leaves saturation and takes the
-       pushed current itself. Hand-edited copies of the tt and ff_hot runs with the 2 uA RSTMODE
-       sink on IOUT switched off settled in 32 ns and 9 ns, with IOUT at most 1.62 V and 1.84 V,
-       so the sink is not what holds IOUT, and it slows this row. The dim read moves by up to
-       35 nA (ff_hot) beyond the current pushed in, through the column's output conductance;
-       that figure is printed, not judged.
+     - Holds in part. IOUT does not reach VDD: the dim bench reads four dark rows that push
+       100 nA into the real diode load, and IOUT stays 0.14 V or more below VDD at every corner,
+       because the subtractor's output cascode leaves saturation and takes the pushed current.
+       The dim row that follows reads what it read alone less the current pushed in, within
+       35 nA (ff_hot, through the column's output conductance). But it settles to 0.5% of its
+       final value in 99 ns at tt, 124 ns at ss_cold, 135 ns at ss_hot and 76 ns at ff_hot,
+       12 to 29 ns slower than with nothing pushed (76, 95, 117 and 64 ns; the dim bench's
+       sign-off run and hand copies of it with the push set to zero, 2026-12-24). Even with
+       nothing pushed the slow corners miss 100 ns, because the next stage's diode is slow at a
+       few hundred nA. Hand copies with the 2 uA RSTMODE sink on IOUT switched off settled in
+       92 ns (tt) and 42 ns (ff_hot), so the sink does not hold IOUT and slows this row. No fix
+       yet; the row is listed in ``signoff/pending``.
      - ``dim`` bench, project row ``dim_after_dark``

@@ -83,17 +83,3 @@ def test_settle_measures_each_row(tmp_path):
     assert figures["t_settle_to_dark_ns"] == pytest.approx(tau_down * math.log(200) * 1e9, rel=0.08)
     assert figures["iout_final_ua"] == pytest.approx(5.0, rel=0.01)
 
-
-def test_settle_to_a_share_of_a_given_current(tmp_path):
-    # a 0.5 uA scale gives a 2.5 nA band: ln(5 uA / 2.5 nA) = ln(2000) time constants
-    tau_up, tau_down = 8e-9, 4e-9
-    write_settle(tmp_path, tau_up, tau_down)
-    figures = bench.settle(tmp_path, [2, 3], scale=0.5e-6)
-    assert figures["t_settle_ns"] == pytest.approx(tau_up * math.log(2000) * 1e9, rel=0.05)
-    assert figures["t_settle_to_dark_ns"] == pytest.approx(tau_down * math.log(2000) * 1e9, rel=0.08)
-
-
-def test_settle_refuses_a_scale_that_is_not_positive(tmp_path):
-    write_settle(tmp_path, 8e-9, 4e-9)
-    assert bench.main(["settle", str(tmp_path), "--rows", "2,3", "--scale-ua", "-4"]) == 1
-    assert bench.main(["settle", str(tmp_path), "--rows", "2,3", "--scale-ua", "4"]) == 0
