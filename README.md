@@ -27,7 +27,7 @@ then the row sequence (five 100 ns clocks a row, Iout valid 100 ns after row sel
 
 ## Results
 
-Figures from the CI run of 2026-12-24 on commit 9da0a14 (`.ci/run` on a clean clone, `signoff run
+Figures from the CI run of 2026-12-24 on commit 14b2b70 (`.ci/run` on a clean clone, `signoff run
 signoff/column.toml`, verdict SIGNOFF OPEN). Where a row has mismatch samples, the worst sample of
 the corner is given.
 
@@ -45,13 +45,16 @@ the corner is given.
 | function_corners | at least 4.0 uA | 4.43 | 4.38 | 4.19 | 4.50 | met |
 | function_frame, 3 samples | at most 100 nA, tt | 60.0 | | | | met |
 | loop_stability | at least 60 deg | 68.0 | 69.2 | 72.0 | 63.9 | met |
-| dim_after_dark (project row) | at most 100 ns | 56.4 | 75.7 | 57.8 | 36.5 | met |
+| dim_after_dark (project row) | at most 100 ns | 98.8 | 123.7 | 134.7 | 76.1 | missed at ss corners, pending |
 | model_agreement, fpn_stretch | | | | | | model not built yet |
 | logic_bench, logic_reset | | | | | | RTL bench not built yet |
 | flow_setup_slack, flow_hold_slack, flow_violations | | | | | | flow not built yet |
 
 The noise row misses at full scale (dark alone is 382 to 475 uV in the same run); the reason and
-three recorded attempts are in `doc/design_notes.rst`. The whole column with its logic reads a
+three recorded attempts are in `doc/design_notes.rst`. The project row dim_after_dark (review case
+C3) reads a dim row into the next stage's diode after dark rows that push 100 nA into IOUT; it
+settles to 0.5% of its final value too slowly at the slow corners (`doc/design_notes.rst`, dim row
+after dark rows). The whole column with its logic reads a
 64-row frame at tt with its worst dark row at 60.0 nA; its low-light rows average 2.69 to 2.90 uA
 and its full-scale rows read 4.35 uA or more over the three samples (printed by the frame bench).
 The calibrate bench's full-scale row has a fixed exposure, so its gate swing is 249 mV at tt but
@@ -99,9 +102,10 @@ make test        # netlists, logic, the Python packages of requirements.txt and 
 `.ci/run` installs the Python packages, runs `make test`, then `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`.
 
-`.ci/run` on a clean clone of commit 9da0a14 with an empty HOME took 37 minutes on 8 cores
-(2207 s, of which `signoff run` 2202 s; the three frame runs, about 22 minutes each in parallel,
-set the length). The plan aims at 30 minutes and the limit is 100.
+`.ci/run` on a clean clone of commit 14b2b70 with an empty HOME took 24 minutes on 8 cores
+(1458 s, of which `signoff run` 1454 s; the three frame runs in parallel set the length). An
+earlier run of commit 9da0a14, while other simulations shared the cores, took 37 minutes. The plan
+aims at 30 minutes and the limit is 100.
 
 ## Documents
 
