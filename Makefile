@@ -2,11 +2,15 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := pixel iref_mirror conveyor subtractor trim_dac comparator
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+DRAWN := pixel iref_mirror conveyor subtractor
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
+JOBS ?= 2
+CROSSINGS := ss_0c_1v62_rc_low,ff_70c_1v62_rc_low,ff_0c_1v98_rc_low,ff_70c_1v98_rc_high,ss_70c_1v62_rc_low
 
-.PHONY: all netlists column test clean
+.PHONY: all netlists gds plots column test clean frame-mismatch crossings noise-terms scene-change
 
-all: netlists spice/pixel_column.spice build/rtl/column_ctrl.vvp build/rtl/row_decoder.vvp build/rtl/control.vvp build/rtl/control4.vvp benches/fixtures/control.spice benches/fixtures/control4.spice benches/generated/column_dut.spice
+all: netlists gds spice/pixel_column.spice build/rtl/column_ctrl.vvp build/rtl/row_decoder.vvp build/rtl/control.vvp build/rtl/control4.vvp benches/fixtures/control.spice benches/fixtures/control4.spice benches/generated/column_dut.spice
 
 netlists: $(NETLISTS)
 
@@ -16,6 +20,22 @@ build/netlist/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+# DRAWN CELLS
+gds: $(patsubst %,build/gds/%.gds,$(DRAWN))
+
+plots: $(patsubst %,doc/plots/%_layout.png,$(DRAWN))
+
+# Magic stays at its prompt after a script error, so stdin is closed and the GDS checked.
+build/gds/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "error: $@ not written, see build/gds/$*.log"; exit 1; }
+
+doc/plots/%_layout.png: build/gds/%.gds layout/plot.py
+	@mkdir -p doc/plots
+	$(PYTHON) layout/plot.py $*
 
 spice/pixel_column.spice: spice/pixel_column.py
 	$(PYTHON) spice/pixel_column.py > $@.tmp && mv $@.tmp $@
@@ -61,3 +81,32 @@ clean:
 # the whole column at tt: calibration, reset pass and one frame
 column: all
 	signoff sim signoff/column.toml calibrate frame --corner tt
+
+# ten mismatch samples of the frame at the hot corners
+frame-mismatch: all
+	@mkdir -p build
+	signoff sim signoff/column.toml frame --corner ss_hot,ff_hot --samples 10 -j $(JOBS) \
+	  --out build/frame-mismatch > build/frame-mismatch.log 2>&1; \
+	  status=$$?; cat build/frame-mismatch.log; exit $$status
+
+# each block's shortest bench at the crossings of crossings/column.toml
+crossings: all
+	@mkdir -p build
+	signoff sim crossings/column.toml transfer trim loop settle noise calibrate --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+	  --out build/crossings > build/crossings.log 2>&1; \
+	  status=$$?; cat build/crossings.log; exit $$status
+
+# the noise bench's terms by device and by budget line, on the schematic, for the design notes
+CORNER ?= tt
+noise-terms: all
+	signoff sim studies/column.toml noise_terms --corner $(CORNER) --schematic --out build/noise-terms
+	$(PYTHON) -m column_readout.noise_terms build/noise-terms/spec/noise_terms/$(CORNER)/run.log --rows 16
+	$(PYTHON) -m column_readout.noise_terms --budget build/noise-terms/spec/noise_terms/$(CORNER)/run.log
+
+
+# a row's error when 16 overexposed rows go dark between its reset and its read
+scene-change: all
+	@mkdir -p build
+	signoff sim studies/column.toml scene --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) \
+	  --out build/scene-change > build/scene-change.log 2>&1; \
+	  status=$$?; cat build/scene-change.log; exit $$status

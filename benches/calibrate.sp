@@ -11,8 +11,8 @@ Start-up calibration of the whole column with its logic, then four rows read
 .param vdd=1.8
 * Photodiodes integrate here, so gmin must not drain them.
 .option gmin=1e-15
-* KLU is faster on this circuit and gives the same solution.
-.option klu
+* The default solver, not KLU. At ff_hot KLU takes 40 ps steps through every reset after
+* calibration, with no node moving, and the run takes several times as long.
 
 * SUPPLIES
 * Every node starts at 0 V and the supplies ramp up.
@@ -21,11 +21,12 @@ vdig VDIG 0 pwl(0 0 100n {vdd})
 ibias IBIAS 0 pwl(0 0 100n 5u)
 
 * CLOCK AND RESET
-* The power-on reset holds the logic for 0.9 us after the supply is up. The bias lines settle in
-* about 0.4 us and the trim DAC's gate line in about 0.55 us, and the search must not start on them.
+* The power-on reset holds the logic for 2.9 us after the supply is up, the shortest hold that the
+* datasheet allows. Through the bypass the filter capacitors charge from the bias current alone, and
+* VBN is within 0.1 mV of its final level only after 2.9 us at ss_cold and ss_hot.
 vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk clk_src CLK 200
-vrst_n rst_src 0 pwl(0 0 1000n 0 1001n {vdd})
+vrst_n rst_src 0 pwl(0 0 3000n 0 3001n {vdd})
 rrst_n rst_src RST_N 200
 xbuf_ck CLK 0 0 VDIG VDIG CK sky130_fd_sc_hd__buf_2
 
@@ -35,7 +36,7 @@ xbuf_ck CLK 0 0 VDIG VDIG CK sky130_fd_sc_hd__buf_2
 xph0 PD0 0 photocurrent iph=0
 xph1 PD1 0 photocurrent iph=0
 xph2 PD2 0 photocurrent iph=0
-xph3 PD3 0 photocurrent iph=4.1n ton=3850n toff=1
+xph3 PD3 0 photocurrent iph=4.1n ton=5850n toff=1
 .include generated/photodiodes_idle4.spice
 
 * NEXT STAGE
@@ -48,15 +49,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vmeas) v(CLK) v(RST_N) v(DONE) v(SAMPLE) v(PD3) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
-tran 2n 5650n uic
-meas tran bit5 find v(D5) at=3000n
-meas tran bit4 find v(D4) at=3000n
-meas tran bit3 find v(D3) at=3000n
-meas tran bit2 find v(D2) at=3000n
-meas tran bit1 find v(D1) at=3000n
-meas tran bit0 find v(D0) at=3000n
-meas tran pd_exposed_from find v(PD3) at=3850n
-meas tran pd_exposed_to find v(PD3) at=5550n
+tran 2n 7650n uic
+meas tran bit5 find v(D5) at=5000n
+meas tran bit4 find v(D4) at=5000n
+meas tran bit3 find v(D3) at=5000n
+meas tran bit2 find v(D2) at=5000n
+meas tran bit1 find v(D1) at=5000n
+meas tran bit0 find v(D0) at=5000n
+meas tran pd_exposed_from find v(PD3) at=5850n
+meas tran pd_exposed_to find v(PD3) at=7550n
 let trim_code = -32 * (bit5 gt 0.9) + 16 * (bit4 gt 0.9) + 8 * (bit3 gt 0.9) + 4 * (bit2 gt 0.9) + 2 * (bit1 gt 0.9) + (bit0 gt 0.9)
 let fs_swing_mv = (pd_exposed_from - pd_exposed_to) * 1000
 print trim_code fs_swing_mv

@@ -21,13 +21,18 @@ Dim row after dark rows that push current into the next stage (review case C3)
 istrobe PD2 0 pwl(0 0 1700n 0 1701n {istrobe} 2500n {istrobe} 2501n 0)
 
 * NEGATIVE OFFSET
-* A trim left at the dark_offset row's limit on the negative side pushes 100 nA into IOUT. A first
-* run reads a dark row at code 0 with nothing pushed; the second pushes that reading plus 100 nA.
+* A trim left at the dark_offset row's limit on the negative side pushes 100 nA into IOUT. With
+* IOUT held at the diode's own voltage, so that an offset of either sign is seen, a first run
+* finds the DAC step and the code that trims the dark row, and a second reads the dark and dim
+* rows at that code. The third run frees IOUT and pushes that dark reading plus 100 nA.
 ipush VNEXT IOUT 0
+vhold HOLD 0 {vdd - 0.8}
+rhold HOLD IOUT 1
 
 * CONTROLS
+* The first run steps the code from 0 to -32 after row 0's sample at 2705 ns.
 vcal cal_in 0 0
-vd5 d5_in 0 0
+vd5 d5_in 0 dc 0 pwl(0 0 2720n 0 2722n {vdd})
 vd4 d4_in 0 0
 vd3 d3_in 0 0
 vd2 d2_in 0 0
@@ -81,20 +86,47 @@ xnext IOUT VNEXT 0 next_stage
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save @m.xnext.xdiode.msky130_fd_pr__pfet_01v8[id] v(IOUT) v(SEL0) v(SEL2) v(PD2)
-* First run, nothing pushed: the dark read of row 0 at its sample, 100 ns after its select at
-* 2605 ns, and the dim row's read at its sample, 100 ns after its select at 3605 ns.
-tran 1n 3750n
-let idiode = @m.xnext.xdiode.msky130_fd_pr__pfet_01v8[id]
+save @m.xnext.xdiode.msky130_fd_pr__pfet_01v8[id] i(vhold) v(IOUT) v(SEL0) v(SEL2) v(PD2) v(VDD)
+* First run: row 1 read at code 0 and at -32, at its samples 100 ns after its selects at
+* 2105 ns and 3105 ns, give the DAC step; row 0 read at code 0 gives the code that trims it.
+tran 1n 3300n
+let idiode = @m.xnext.xdiode.msky130_fd_pr__pfet_01v8[id] - i(vhold)
 meas tran dark_code0 find idiode at=2705n
-meas tran dim_alone find idiode at=3705n
+meas tran row1_code0 find idiode at=2205n
+meas tran row1_code_low find idiode at=3205n
+let step_na = (row1_code0 - row1_code_low) / 32 * 1e9
+let trim = floor(-dark_code0 * 1e9 / step_na + 0.5)
+let trim = trim - (trim - 31) * (trim gt 31) - (trim + 32) * (trim lt -32)
+let bits = trim + 64 * (trim lt 0)
+let supply = v(VDD)[10]
+let level5 = supply * (floor(bits / 32) % 2)
+let level4 = supply * (floor(bits / 16) % 2)
+let level3 = supply * (floor(bits / 8) % 2)
+let level2 = supply * (floor(bits / 4) % 2)
+let level1 = supply * (floor(bits / 2) % 2)
+let level0 = supply * (bits % 2)
 let dark_code0_na = dark_code0 * 1e9
+print dark_code0_na step_na trim
+alter @vd5[pwl] = [ 0 $&level5 1n $&level5 ]
+alter vd4 dc = $&level4
+alter vd3 dc = $&level3
+alter vd2 dc = $&level2
+alter vd1 dc = $&level1
+alter vd0 dc = $&level0
+* Second run, IOUT held, at the trimmed code: the dark read of row 0 at its sample, 100 ns after
+* its select at 2605 ns, and the dim row's read at its sample, 100 ns after its select at 3605 ns.
+tran 1n 3750n
+let idiode = @m.xnext.xdiode.msky130_fd_pr__pfet_01v8[id] - i(vhold)
+meas tran dark_trimmed find idiode at=2705n
+meas tran dim_alone find idiode at=3705n
+let dark_trimmed_na = dark_trimmed * 1e9
 let dim_alone_na = dim_alone * 1e9
-let push_na = dark_code0_na + 100
-print dark_code0_na dim_alone_na push_na
+let push_na = dark_trimmed_na + 100
+print dark_trimmed_na dim_alone_na push_na
 alter ipush dc = $&push_na * 1e-9
-* Second run: the same sequence with the dark rows at -100 nA. The dim row should read what it
-* read alone in the first run (plot tran1) less the current pushed in.
+alter rhold resistance = 1e12
+* Third run: the same sequence with the dark rows at -100 nA. The dim row should read what it
+* read alone in the second run (plot tran2) less the current pushed in.
 tran 1n 4650n
 meas tran pd_reset find v(PD2) at=1650n
 meas tran pd_read find v(PD2) at=3600n
@@ -104,7 +136,7 @@ meas tran iout_v_max max v(IOUT) from=2000n to=3600n
 let iout = @m.xnext.xdiode.msky130_fd_pr__pfet_01v8[id]
 meas tran dim_pushed find iout at=3705n
 * printed only: the difference also holds the column's output conductance, since IOUT sits higher
-let dim_read_shift_na = dim_pushed * 1e9 - (tran1.dim_alone_na - tran1.push_na)
+let dim_read_shift_na = dim_pushed * 1e9 - (tran2.dim_alone_na - tran2.push_na)
 print dim_read_shift_na
 let vio = v(IOUT)
 let sel0 = v(SEL0)

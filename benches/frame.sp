@@ -1,4 +1,4 @@
-Whole column with its logic: calibration, reset pass and one 64-row frame
+Whole column with its logic: calibration, reset pass, one 64-row frame and the next frame's first rows
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/column.spice
@@ -12,7 +12,9 @@ Whole column with its logic: calibration, reset pass and one 64-row frame
 .param vdd=1.8
 * Photodiodes integrate here, so gmin must not drain them.
 .option gmin=1e-15
-.option klu
+* The default solver, not KLU, which took about 35 minutes at tt against an hour. At ff_hot KLU
+* takes 40 ps steps through every reset after calibration, and with mismatch it stopped on a time
+* step too small in four of ten samples at ss_hot and in one of three at tt (design notes).
 
 * SUPPLIES
 vdd VDD 0 pwl(0 0 100n {vdd})
@@ -20,10 +22,10 @@ vdig VDIG 0 pwl(0 0 100n {vdd})
 ibias IBIAS 0 pwl(0 0 100n 5u)
 
 * CLOCK AND RESET
-* The power-on reset holds the logic for 0.9 us after the supply is up, as in the calibrate bench.
+* The power-on reset holds the logic for 2.9 us after the supply is up, as in the calibrate bench.
 vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk clk_src CLK 200
-vrst_n rst_src 0 pwl(0 0 1000n 0 1001n {vdd})
+vrst_n rst_src 0 pwl(0 0 3000n 0 3001n {vdd})
 rrst_n rst_src RST_N 200
 xbuf_ck CLK 0 0 VDIG VDIG CK sky130_fd_sc_hd__buf_2
 
@@ -32,12 +34,17 @@ xbuf_ck CLK 0 0 VDIG VDIG CK sky130_fd_sc_hd__buf_2
 vhold IOUT_HOLD 0 {vdd - 0.8}
 vmeas IOUT_HOLD IOUT 0
 
+* RUN LENGTH
+* The run goes on into the next frame up to the sample of its row 3 (57550 ns). A reset is judged
+* only at the row's next read, so rows 2 and 3 are read again after their resets that followed a
+* bright read. Row 2's strobe came once, in the reset pass, and it reads dark the second time.
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vmeas) v(SAMPLE)
-tran 2n 53650n uic
+tran 2n 57600n uic
 let iout = i(vmeas)
 let sample = v(SAMPLE)
 wrdata frame.dat iout sample

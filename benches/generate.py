@@ -21,7 +21,7 @@ def wrap(words, indent="+ "):
 
 def column():
     nodes = [f"SEL{row}" for row in range(ROWS)] + [f"RST{row}" for row in range(ROWS)] + [f"PD{row}" for row in range(ROWS)]
-    return (HEADER + "\nxcol VDD 0 IBIAS IOUT CK CAL RSTMODE D5 D4 D3 D2 D1 D0 DOUT\n" + wrap(nodes) + "\n+ column\n")
+    return (HEADER + "\nxcol VDD 0 IBIAS BYPASS IOUT CK CAL RSTMODE D5 D4 D3 D2 D1 D0 DOUT\n" + wrap(nodes) + "\n+ column\n")
 
 
 def photodiodes():
@@ -45,13 +45,13 @@ def photodiodes_idle(first):
 
 def control(name):
     nodes = [f"SEL{row}" for row in range(ROWS)] + [f"RST{row}" for row in range(ROWS)]
-    return (HEADER + f"\nxctl VDD 0 CLK RST_N DOUT D5 D4 D3 D2 D1 D0 CAL RSTMODE SAMPLE DONE\n" + wrap(nodes)
+    return (HEADER + f"\nxctl VDD 0 CLK RST_N DOUT D5 D4 D3 D2 D1 D0 CAL RSTMODE SAMPLE DONE BYPASS\n" + wrap(nodes)
             + f"\n+ {name} supply={{vdd}}\n")
 
 
-def frame_photodiodes(done_ns=2750, pass_ns=300, strobe_ns=100, strobe_amps="68n"):
-    """Row kinds repeat dark, low light (100 pA) and full scale; a full-scale row gets one strobe
-    right after its own reset in the reset pass."""
+def frame_photodiodes(done_ns=4750, pass_ns=300, strobe_ns=100, strobe_amps="68n"):
+    """Row kinds repeat dark, low light (100 pA) and full scale. A full-scale row gets one strobe
+    right after its own reset in the reset pass, so it reads dark in the next frame."""
     lines = []
     for row in range(ROWS):
         kind = FRAME_KINDS[row % len(FRAME_KINDS)]
@@ -68,12 +68,25 @@ def frame_photodiodes(done_ns=2750, pass_ns=300, strobe_ns=100, strobe_amps="68n
 FRAME_KINDS = ["d", "l", "f"]
 
 
+def scene_photodiodes(first=3, saturated=16):
+    """Rows first to first + saturated - 1 are overexposed until scene_off, the others dark. Rows
+    below first take their strobes from the bench."""
+    lines = []
+    for row in range(ROWS):
+        if first <= row < first + saturated:
+            lines.append(f"xph{row} PD{row} 0 photocurrent iph={{iph_scene}} toff={{scene_off}}")
+        else:
+            lines.append(f"xph{row} PD{row} 0 photocurrent iph=0")
+    return HEADER + "\n" + "\n".join(lines) + "\n"
+
+
 def main():
     folder = Path(__file__).parent / "generated"
     folder.mkdir(exist_ok=True)
     for name, text in (("column_dut", column()), ("photodiodes", photodiodes()), ("idle_rows", idle_rows()),
                        ("control_dut", control("control")), ("control4_dut", control("control4")),
-                       ("frame_photodiodes", frame_photodiodes()), ("photodiodes_idle4", photodiodes_idle(4))):
+                       ("frame_photodiodes", frame_photodiodes()), ("photodiodes_idle4", photodiodes_idle(4)),
+                       ("scene_photodiodes", scene_photodiodes())):
         (folder / f"{name}.spice").write_text(text)
 
 

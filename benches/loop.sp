@@ -12,11 +12,18 @@ Conveyor regulation loop gain at dark and full-scale column currents
 * SUPPLIES AND BIAS
 vdd VDD 0 {vdd}
 ibias IBIAS 0 5u
-xbias IBIAS VBP VBPC VBN VBNC VCM VREG VDD 0 iref_mirror
+vbypass BYPASS 0 0
+xbias IBIAS BYPASS VBP VBPC VBN VBNC VBT VCM VREG VDD 0 iref_mirror
 
 * READ STATE
 vrstmode RSTMODE 0 0
 vrstmode_b RSTMODE_B 0 {vdd}
+vto_x TO_X 0 {vdd}
+vto_x_b TO_X_B 0 0
+vto_vbp TO_VBP 0 0
+vto_vbp_b TO_VBP_B 0 {vdd}
+vto_j TO_J 0 {vdd}
+vto_j_b TO_J_B 0 0
 vcal CAL 0 0
 vcal_b CAL_B 0 {vdd}
 vcin CIN 0 {vdd-0.8}
@@ -25,15 +32,15 @@ vcin CIN 0 {vdd-0.8}
 * The reference injection sits in series with VREG, and the test current enters COL
 * from an ideal source, so neither changes the loop.
 vinject VREG VREG_CONVEYOR dc 0 ac 0
-xconveyor COL X RSTMODE RSTMODE_B VBN VBNC VREG_CONVEYOR VDD 0 conveyor
-xsubtractor X S IOUT CIN CAL CAL_B RSTMODE RSTMODE_B VBP VBPC VBN VBNC VDD 0 subtractor
+xconveyor COL X RSTMODE RSTMODE_B VBN VBT VREG_CONVEYOR VDD 0 conveyor
+xsubtractor X S IOUT CIN CAL CAL_B TO_VBP TO_VBP_B TO_X TO_X_B TO_J TO_J_B VBP VBPC VBN VBNC VDD 0 subtractor
 xnext IOUT VDD 0 next_stage
 
 * COLUMN LOAD
 * The selected pixel is kept for its capacitance with its gate grounded, and a
 * bench sink sets the pixel current.
 xpixel COL VDD 0 0 0 pixel
-ipixel COL 0 dc 5u
+ipixel COL 0 dc 6u
 itest 0 COL dc 0 ac 0
 ccol COL 0 200f
 cx X 0 15f
@@ -46,7 +53,7 @@ let margin = vector(2)
 let crossing = vector(2)
 let gain_low = vector(2)
 let pixel_current = vector(2)
-let pixel_current[0] = 5u
+let pixel_current[0] = 6u
 let pixel_current[1] = 0.5u
 let index = 0
 while index < 2

@@ -31,9 +31,10 @@ vd0 d0_in 0 0
 
 * ROW SEQUENCE
 * Rows 0, 1 and 2 are reset in turn, row 1 is exposed, then all three are read with the frame's timing.
+* Row 2 stays selected between the passes and to the end, because the logic always selects a row.
 vsel0 sel_in0 0 pwl(0 0 103n 0 105n {vdd} 600n {vdd} 602n 0 2603n 0 2605n {vdd} 3100n {vdd} 3102n 0)
 vsel1 sel_in1 0 pwl(0 0 603n 0 605n {vdd} 1100n {vdd} 1102n 0 3103n 0 3105n {vdd} 3600n {vdd} 3602n 0)
-vsel2 sel_in2 0 pwl(0 0 1103n 0 1105n {vdd} 1600n {vdd} 1602n 0 3603n 0 3605n {vdd} 4100n {vdd} 4102n 0)
+vsel2 sel_in2 0 pwl(0 0 1103n 0 1105n {vdd} 2600n {vdd} 2602n 0 3603n 0 3605n {vdd})
 vrst0 rst_in0 0 pwl(0 0 250n 0 252n {vdd} 450n {vdd} 475n 0 2750n 0 2752n {vdd} 2950n {vdd} 2975n 0)
 vrst1 rst_in1 0 pwl(0 0 750n 0 752n {vdd} 950n {vdd} 975n 0 3250n 0 3252n {vdd} 3450n {vdd} 3475n 0)
 vrst2 rst_in2 0 pwl(0 0 1250n 0 1252n {vdd} 1450n {vdd} 1475n 0 3750n 0 3752n {vdd} 3950n {vdd} 3975n 0)

@@ -14,11 +14,12 @@ from . import measure, waveform
 CLOCK_NS = 100.0
 
 
-def settle(folder, rows):
+def settle(folder, rows, excursion=False, excursion_from=0.0):
     """Settling of Iout after the select of the bright row and of the dark row that follows it.
 
     The bright row settles to 0.5% of its own final value, and the dark row, whose final value is
-    near zero, to 0.5% of the bright row's.
+    near zero, to 0.5% of the bright row's. With excursion, also the most by which Iout leaves the
+    range from 0 to the bright row's final value from the time excursion_from to the end.
     """
     data = waveform.read(Path(folder) / "settle.dat", ["iout", f"sel{rows[0]}", f"sel{rows[1]}"])
     times, iout = next(iter(data.values())), data["iout"]
@@ -36,6 +37,10 @@ def settle(folder, rows):
         final = measure.value_at(times, iout, end)
         figures[name.replace("t_settle", "iout_final").replace("_ns", "_ua")] = final * 1e6
         scale = final
+    if excursion:
+        full_scale = figures["iout_final_ua"] * 1e-6
+        judged = [value for when, value in zip(times, iout) if when >= excursion_from]
+        figures["iout_excursion_ua"] = measure.excursion(judged, 0.0, full_scale) * 1e6
     return figures
 
 
@@ -60,11 +65,20 @@ def clocks_to_done(folder, name):
     return len(edges)
 
 
-def classify(rows, dark, kinds):
-    """Split frame reads by the kind of each row; read k is row k modulo the number of kinds' rows."""
-    found = {kind: [] for kind in set(kinds)}
-    for index, value in enumerate(rows):
+def classify(reads, dark, kinds, following=()):
+    """Split frame reads by the kind of each row.
+
+    Read k of the frame is row k, whose kind repeats through kinds. The last reads, one for each
+    entry of following, are the first rows of the next frame, read again with those kinds.
+    """
+    frame = len(reads) - len(following)
+    if frame < 1:
+        raise measure.MeasureError(f"{len(reads)} reads leave no frame before the {len(following)} of the next")
+    found = {kind: [] for kind in set(kinds) | set(following)}
+    for index, value in enumerate(reads[:frame]):
         found[kinds[index % len(kinds)]].append(value)
+    for kind, value in zip(following, reads[frame:]):
+        found[kind].append(value)
     if not found.get(dark):
         raise measure.MeasureError("no dark row was read")
     return found
@@ -75,7 +89,12 @@ def main(argv=None):
     parser.add_argument("bench", choices=["settle", "calibrate", "frame"])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--rows", default="", help="settle: bright and following dark row; frame: row kinds, e.g. d,l,f")
+    parser.add_argument("--next", default="", help="frame: kinds of the rows read again in the next frame, e.g. d,l,d,d")
     parser.add_argument("--reads", type=int, default=0, help="calibrate, frame: how many reads the deck makes")
+    parser.add_argument("--excursion", action="store_true",
+                        help="settle: also print how far Iout leaves the range from 0 to the bright row's final value")
+    parser.add_argument("--excursion-from", type=float, default=0.0,
+                        help="settle: time in ns from which the excursion is judged")
     arguments = parser.parse_args(argv)
     if not arguments.folder:
         parser.error("give the run folder, or set SIGNOFF_DIR")
@@ -94,17 +113,18 @@ def run(arguments):
         rows = [int(row) for row in arguments.rows.split(",")]
         if len(rows) != 2:
             raise ValueError("settle needs --rows BRIGHT,DARK")
-        return settle(arguments.folder, rows)
+        return settle(arguments.folder, rows, arguments.excursion, arguments.excursion_from * 1e-9)
     reads = row_reads(arguments.folder, arguments.bench)
     if arguments.reads and len(reads) != arguments.reads:
         raise measure.MeasureError(f"{len(reads)} reads where the sequence makes {arguments.reads}")
     kinds = arguments.rows.split(",") if arguments.rows else ["d"]
-    groups = classify(reads, "d", kinds)
+    following = arguments.next.split(",") if arguments.next else []
+    groups = classify(reads, "d", kinds, following)
     figures = {}
     if arguments.bench == "calibrate":
         figures["cal_clocks"] = clocks_to_done(arguments.folder, "calibrate")
         figures["dark_offset_na"] = abs(measure.worst_magnitude(groups["d"])) * 1e9
-        figures["dark_offset_signed_na"] = measure.worst_magnitude(groups["d"]) * 1e9
+        figures["dark_row_na"] = measure.worst_magnitude(groups["d"]) * 1e9
         if "f" in groups:
             figures["fs_read_ua"] = min(groups["f"]) * 1e6
     else:
@@ -114,6 +134,9 @@ def run(arguments):
             figures["low_rows_mean_na"] = sum(groups["l"]) / len(groups["l"]) * 1e9
         if "f" in groups:
             figures["full_rows_min_ua"] = min(groups["f"]) * 1e6
+        again = [value for kind, value in zip(following, reads[len(reads) - len(following):]) if kind == "d"]
+        if again:
+            figures["next_frame_dark_max_na"] = abs(measure.worst_magnitude(again)) * 1e9
     return figures
 
 

@@ -1,6 +1,7 @@
 """Settling, sampled reads and the worst of a set, on sampled waveforms."""
 
 import bisect
+import math
 
 
 class MeasureError(Exception):
@@ -70,3 +71,14 @@ def worst_magnitude(values):
     if not values:
         raise MeasureError("no values to take the worst of")
     return max(values, key=abs)
+
+
+def excursion(values, low, high):
+    """How far values go outside the range from low to high at their worst; 0 when they stay inside."""
+    if not values:
+        raise MeasureError("no values to check against the range")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("a value is not finite")
+    if not low < high:
+        raise MeasureError(f"the range from {low:.4g} to {high:.4g} is empty")
+    return max(0.0, max(values) - high, low - min(values))

@@ -32,8 +32,14 @@ def read(path, names=()):
         for name, value in zip(header, values):
             columns[name].append(value)
     scale = columns[header[0]]
-    if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
+    if any(later < earlier for earlier, later in zip(scale, scale[1:])):
         raise WaveformError(f"{path}: the scale {header[0]} does not rise")
+    # After a breakpoint ngspice can take steps below the printed precision, so that a time is
+    # printed more than once. Only the last point of such a run is kept.
+    kept = [index for index in range(len(scale)) if index + 1 == len(scale) or scale[index + 1] > scale[index]]
+    if len(kept) < 2:
+        raise WaveformError(f"{path}: fewer than two distinct points")
+    columns = {name: [values[index] for index in kept] for name, values in columns.items()}
     lowered = {name.lower(): name for name in header}
     missing = [name for name in names if name.lower() not in lowered]
     if missing:

@@ -61,7 +61,14 @@ Trim DAC and comparator over their budget lines
 - Cause: the DAC's mismatch follows the units' overdrive more than their area, so wider units were
   worse and longer ones slow the start-up. The comparator's spread was not split between its
   input pair and its half-LSB sink.
-- Status: no fix yet. The ``dark_offset`` row carries both, and its result is in the README.
+- Status: the two terms were not measured apart again after the redesign (the hand decks of the
+  figures above are not kept). The systematic part of the threshold was re-centred (note on the
+  comparator threshold below), and the spread of both is judged together with the pixel spread by
+  the ``dark_spread`` row, ten samples at every corner. The budget is re-split accordingly:
+  quantisation 17 nA, comparator and DAC together 35 nA (3 sigma, the root sum of 18 and 17.5 nA
+  with their systematic parts centred), pixel spread 40 nA, drift 5 nA, a worst sum of 97 nA. The
+  reason is that the search sees the comparator and the DAC only through the code it ends on, so
+  their sum is what reaches the dark offset.
 
 Readout noise at full scale
 ---------------------------
@@ -81,8 +88,9 @@ Readout noise at full scale
   3. Decoupling sized for start-up (VBN 0.8 pF, VBP 1.8 pF, VREG 0.24 pF): 3564 uV, with VBN
      settling in 1.09 us instead of 387 ns.
 
-- Status: the row stays open. Meeting it needs a smaller current at S at full scale or a narrower
-  noise band, which is an architecture change.
+- Status: closed by the revised plan's scheme (reset overdrive near 0.35 V, degenerated sinks,
+  RC-filtered bias lines with a bypass, I_col 1 uA, a wider conveyor pair). The budget by term is
+  in the note on the noise budget below.
 
 Frame bench over its time-out
 -----------------------------
@@ -132,5 +140,237 @@ Dim row after dark rows too slow at the slow corners
   further and leaves IOUT higher at select, which adds 12 to 29 ns. The 2 uA RSTMODE sink on IOUT
   pulls IOUT down during each reset and makes the row slower still: without it, 92 ns at tt and
   42 ns at ff_hot (hand copies).
-- Status: no fix yet, listed in ``signoff/pending``. Candidates: drop the RSTMODE sink, or agree a
-  keep-alive current with the next stage so that its diode never runs at a few hundred nA.
+- Fix: the RSTMODE sink on IOUT is gone, and MP_out holds its last read through the reset, so
+  IOUT stays where the dark rows left it. The dim row now settles in 84.6 ns at ss_hot
+  (``signoff sim`` of the dim bench, 2026-12-24); the other corners are in the README.
+
+Calibration on a bias still charging its filters
+------------------------------------------------
+
+- Failure: with the RC-filtered bias lines, the calibrate bench at tt ended at code -1 with a dark
+  offset of 109 nA, where the untrimmed offset of 83 nA called for code 3. At ss_cold VBN was still
+  0.13 V below its final level when the search began (calibrate bench with the bias lines saved,
+  rst_n released 1 us after the supply ramp).
+- Cause: three effects added up. The 0.5 pF filter capacitors charge from the bias currents
+  alone, so VBN and VBNC need about 3 us to come within 0.1 mV at the slow corners. The bypass
+  gates were regular-threshold devices, which at ss_cold barely conduct at the 0.9 to 1.1 V of
+  the NMOS lines (V2), so the filtered lines lagged the raw ones by 55 mV. And in the start-up
+  reset MP_out's gate held its power-up level, so MSUB pulled S to ground at every clock and,
+  going into triode, drew its gate charge from the filtered VBN, which fell by 45 mV each time.
+- Fix: the bypass gates are low-threshold devices (nfet 0.42/0.15, pfet 1/0.35), the mirror join
+  stays closed while CAL is high (one o21bai gate), and the datasheet asks for rst_n low for 3 us
+  after the supply ramp, which the calibrate and frame benches use. With these the search ends at
+  code 3 at tt, -7 at ss_cold and -8 at ss_hot, matching the untrimmed offsets, and the dark row
+  reads 14, 1 and 5 nA (``signoff sim`` of the calibrate bench on the schematic of that step,
+  2026-12-24; the later drawn cells moved the threshold, see the comparator note below).
+
+
+KLU stalls after calibration at ff_hot
+--------------------------------------
+
+- Failure: the calibrate bench did not finish within 20 minutes at ff_hot, where it had taken
+  about 4 minutes at tt.
+- Cause: runs of the same deck cut off at 4.70, 4.85 and 5.0 us took 1.5, 4.4 and more than
+  5 minutes. From the first reset of the reset pass (4.75 us) on, ngspice took steps of about
+  40 ps with every node still. The moving values were a few microvolts on TO_J, TO_J_B and the
+  nodes inside the join gate, which the KLU solver turned into a chatter that held the step
+  down. The same deck with ngspice's default solver kept 2 ns steps through the reset and reached
+  4.85 us in 2.5 minutes (hand copies of the sign-off run, 2026-12-24).
+- Fix: the calibrate bench uses the default solver. The frame bench kept KLU for a while, since
+  CI runs it at tt only and the default solver takes about an hour there, but it uses the default
+  solver too since KLU stopped in frame samples at ss_hot and at tt (frame samples stopped on
+  KLU, below). The short benches keep KLU, which has not stalled in them at any corner.
+
+Comparator threshold off centre after the redesign
+--------------------------------------------------
+
+- Failure: with the drawn cells in the column, the calibrate bench left every dark row 34 nA low
+  at tt, 30 nA at ss_cold, 52 nA at ss_hot and 80 nA at ff_hot, about one to two LSBs, with no
+  mismatch in the run. The trim bench gives -1.7 nA at code 0 at tt, so the search should have
+  ended at code 0, not 1.
+- Cause: the search compares the residual at CIN, held near VCM, while the read sees S at the
+  next stage's level. The output conductance of S is 0.25 uS (trim bench with the held level
+  moved by 0.1 V), so the gap between the two levels, which differs by corner, and the
+  comparator's own offset move the threshold by one to two LSBs. The drawn cells also shift the
+  untrimmed offset by 42 nA at tt (stress parameters of the extracted devices), which the search
+  follows.
+- Fix: one 62.5 nA unit of the half-LSB reference now sources into CIN beside the 15.6 nA sink,
+  which moves the threshold 62.5 nA towards the negative residuals. The dark row then reads 34.5,
+  41, 14.5 and -14.6 nA at tt, ss_cold, ss_hot and ff_hot. A two-unit sink was tried first and
+  gave -1, 7, -19 and -47 nA; the one-unit sink has the smaller worst corner. The corners still
+  spread by 1.7 LSB, because the level gap changes with the corner, and only a VCM that tracks the
+  next stage's level would remove that.
+
+Output excursion in the settle bench's idle stretch
+---------------------------------------------------
+
+- Failure: after the redesign the settle bench still printed 2.0 uA of excursion at ss_hot.
+- Cause: the bench left every row deselected from 1.6 to 2.6 us and after 4.1 us. With no pixel on
+  COL the output is the whole reset current, about 6 uA, above the full-scale row's 4.1 uA. The
+  logic never does this, since it selects a row at every clock once calibration starts.
+- Fix: row 2 stays selected between the passes and to the end, as the logic would keep a row. The
+  excursion is judged from 1.6 us, once every row has had its first reset; before that the bench
+  reads rows in their power-up state, which the logic's calibration never does. The excursion is
+  then 0.19 uA at ss_hot.
+
+Noise budget by term
+--------------------
+
+The noise row holds at every corner on the revised scheme. The table below splits the noise
+bench's figure at ff_hot, its worst corner at full scale, into the lines of the plan's budget.
+Each line is the root sum of squares of the devices that it holds, referred to the pixel gate,
+from ``.noise`` with a summary per device (``make noise-terms CORNER=ff_hot``, on the schematic,
+2026-12-24). The largest single terms at full scale are MT (256 uV), MP_out (226 uV), MP_in
+(214 uV), RSUB (204 uV) and MSUB (164 uV). The join switch MGJP adds 98 uV, because its channel
+resistance sits in the gate line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - budget line
+     - budget (mV)
+     - dark (mV)
+     - full (mV)
+   * - MT itself
+     - 0.25
+     - 0.19
+     - 0.26
+   * - I_sub and the centring current
+     - 0.45
+     - 0.11
+     - 0.29
+   * - MP_in and MP_out
+     - 0.35
+     - 0.18
+     - 0.33
+   * - I_col
+     - 0.20
+     - 0.04
+     - 0.11
+   * - conveyor amplifier and VREG
+     - 0.30
+     - 0.04
+     - 0.09
+   * - DAC at the found code
+     - 0.20
+     - 0.07
+     - 0.19
+   * - bias lines after their filters
+     - 0.15
+     - 0.05
+     - 0.14
+   * - the rest
+     - 0.15
+     - 0.00
+     - 0.00
+   * - total
+     - 0.77
+     - 0.30
+     - 0.58
+
+Every line is inside its budget. I_sub and the bias lines gained the most from the degeneration
+and the filters; MP_in and MP_out are at their line and are the next lever if the figure must
+fall.
+
+
+Output excursion on the drawn cells
+-----------------------------------
+
+- Failure: with the four drawn cells in the column, the settle bench prints 2.99 uA of excursion
+  at tt and 4.41 uA at ff_hot (0.70 and 0.83 uA at the slow corners), against 1 uA
+  (``signoff sim`` of the settle bench at commit e2ed644, 2026-12-24). On the schematic it was
+  0.19 uA at ss_hot.
+- Cause: a spike of under 1 ns when RSTMODE rises after the bright row. Its charge is about 2 fC,
+  which 1 fF of coupling from a full-swing edge into S gives, and the next stage's node turns it
+  into current. The drawn subtractor and conveyor add that much coupling from the switch controls
+  and the row lines. Slower control edges or a shield over S would cut it.
+- Attempts: the first cut made before it broke and put 69 uA into the next stage; the split gate
+  line with break-before-make switches, MP_out held through the reset and a row kept selected
+  brought it to 0.19 uA on the schematic; the drawn cells brought it back to 2.99 to 4.41 uA.
+- Status: listed in ``signoff/pending`` with these figures.
+
+Dim row bench at the untrimmed code
+-----------------------------------
+
+- Failure: ``dim_after_dark`` gives 109.5 ns at ss_cold against 100 ns (73.8 ns at tt, 99.1 ns at
+  ss_hot, 56.6 ns at ff_hot, the same run as above).
+- Cause, first guess: the dim bench held the DAC at code 0. At the slow corners the untrimmed
+  offset is -266 and -352 nA, so the 0.5 uA dim row read 0.15 uA or less alone and the dark rows
+  pulled the output instead of pushing 100 nA into it.
+- Change: a first run of the bench reads one row at code 0 and at code -32, which gives the DAC
+  step, and the code that trims the dark row follows from it. The other runs apply that code.
+  At ss_cold the step is -33.6 nA, the code -8, and the trimmed dark row reads 1.3 nA. The dim
+  row then reads 419.6 nA alone and 322 nA with the dark rows pushing.
+- Result: 110.4 ns at ss_cold, so the untrimmed code was not the cause (``signoff sim`` of the
+  dim bench at ss_cold on the drawn cells, 2026-12-24). The tail is a single slow pole of about
+  20 ns: the output reads 297, 313, 320 and 324.6 nA at 3650, 3670, 3690 and 3750 ns.
+- Status: listed in ``signoff/pending``. The slow pole at a 0.3 uA output is not found yet.
+
+Frame run lost on a repeated time stamp
+---------------------------------------
+
+- Failure: one of the ss_hot frame-mismatch samples gave no figure: the waveform reader found
+  the time 21.051 us printed three times and refused the file.
+- Cause: after a breakpoint ngspice took steps below the printed precision of wrdata, so equal
+  times were printed for distinct points. The reader had required every time to rise.
+- Fix: the reader keeps the last of the points printed at one time, and still refuses a time
+  that falls. A test holds a repeated time. The sample then reads 124.7 nA.
+
+Dark spread over its row at ss_cold and ff_hot
+----------------------------------------------
+
+- Failure: ``dark_spread`` spans -69.9 to 128.2 nA at ss_cold and -108.7 to 70.2 nA at ff_hot
+  (mean and 3 sigma of ten samples, CI run of commit 50cda7d), against 100 nA.
+- Cause: the corners' systematic offsets after the threshold centring (+41 nA at ss_cold,
+  -15 nA at ff_hot) add to a 3 sigma of 70 to 90 nA. The centring is a fixed current, so it
+  cannot follow the corner-dependent gap between VCM and the read level.
+- Status: listed in ``signoff/pending``. The fix at its cause is a VCM that tracks the next
+  stage's level; the pixel's share of the spread has not been measured apart.
+- Third attempt (2026-12-25, on a branch from commit 67d45c4, not kept): during calibration the
+  comparator's VCM was taken from IOUT itself through a transmission gate at the subtractor's
+  IOUT pin, and parked on the bias cell's diode replica otherwise, so that the search decides
+  with S at the level that a dark read sees. Without mismatch the dark row read -1.9, 5.1, 14.5
+  and 64.5 nA at tt, ss_cold, ss_hot and ff_hot (34.5, 41, 14.5 and -14.6 nA with the replica),
+  so the corners spread further, by 66 nA: the replica's gap had been cancelling part of a
+  corner drift of the comparator's own threshold at ff_hot. With ten samples (``signoff sim`` of
+  the calibrate bench at ss_cold and ff_hot, runs in a work folder outside the project) the
+  dark row spans -110.1 to 95.2 nA at ss_cold (mean -7.4 nA, sigma 34.2 nA) and -26.5 to
+  118.9 nA at ff_hot (mean 46.2 nA, sigma 24.2 nA). Missed at both corners, so the change was
+  not kept.
+- Analysis: the sigma of 24 to 34 nA, not the mean, sets the row. The DAC step is about 33 nA,
+  so the quantisation alone gives 9.7 nA of sigma, and a zero mean at every corner would still
+  need the other terms (pixel, comparator, DAC DNL) under 31 nA of sigma together. The three
+  attempts moved the mean and left the sigma where it was. Cutting it needs the pixel's parts
+  measured apart and a finer trim step, which is a redesign of the DAC and the search, and the
+  row stands missed with its best figure (CI run of commit 50cda7d) in ``signoff/pending``.
+
+Scene-change row clipped at ss_hot
+----------------------------------
+
+- Failure: the first scene-change run read its row at 1.3 nA at ss_hot with the overexposed rows
+  kept, so the error of the changing scene could not be taken there.
+- Cause: the bench reads the column untrimmed, and the untrimmed offset at ss_hot is about
+  -350 nA. The strobe gave the row about 0.5 uA at tt, which that offset took to zero, where the
+  output clips.
+- Fix: the strobe gives the row about 1 uA at tt and 0.34 uA at ss_hot. The error is the leak of
+  the overexposed rows' MR on COL, so it adds to any row read, and a brighter row measures it as
+  well. Recorded at the four corners in the README (``make scene-change`` at commit 67d45c4).
+  The bench now fails when the row reads below 100 nA with the scene kept, so a clipped row can
+  no longer print an error figure.
+
+Frame samples stopped on KLU
+----------------------------
+
+- Failure: in the frame-mismatch run of 2026-12-25 (``signoff sim`` of the frame bench at ss_hot
+  with ten samples, commit 67d45c4), samples 3, 5, 9 and 10 stopped with ngspice's "timestep
+  too small": sample 9 at 3.40 us on the bias cell's node NSR, sample 10 at 6.80 us and sample
+  5 at 7.10 us on BYPASS, and sample 3 at 13.95 us on VBP. Samples 1, 2, 4 and 7 ended
+  normally; samples 6 and 8 were still running after 98 and 71 minutes when the run was
+  stopped. Sample 3 had finished at commit e2ed644. A copy of the deck without KLU ran samples
+  1 to 5 to the end and read the same worst dark rows within 0.4 nA where both ended. In the CI
+  run of commit 0c8f841 the frame's tt sample 1 stopped the same way, at 4.05 us on VBPC.
+- Cause: not found. The nodes named are bias lines and the bias bypass control, which should
+  sit still at those times, as in the KLU stall at ff_hot.
+- Fix: the frame bench runs on ngspice's default solver at every corner, CI's tt runs and
+  ``make frame-mismatch`` alike. A tt run then takes about an hour rather than 35 minutes. No CI
+  run of that change has ended yet.

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit was built. Each finding is listed with the case that
-breaks the plan, its severity, the fix and the run or test that covers it. The first eleven came
-from the review of the plan. The last three came from a second reading of the plan and the
-specification, and were checked against the first-cut transistors.
+breaks the plan, its severity, the fix and the run or test that covers it. R1 to R11 came from the
+review of the plan, and C1 to C3 from a second reading of the plan and the specification, checked
+against the first-cut transistors. D1 to D7 came from the review of the first cut after its
+sign-off run, and V1 to V5 from the review of the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +56,8 @@ specification, and were checked against the first-cut transistors.
      - medium
      - None in the circuit. A static scene cancels through the reset, and the datasheet will
        state the error of a changing scene.
-     - scene-change run, not built yet
+     - ``make scene-change`` at commit 67d45c4 (2026-12-25): 27.8 to 61.5 nA for 16 rows over
+       the four corners, at most 3.84 nA per saturated row (README, records outside CI)
    * - R7
      - The default gmin of 1e-12 S across the photodiode adds more dark signal than the bench's
        own dark current.
@@ -114,6 +116,83 @@ specification, and were checked against the first-cut transistors.
        sign-off run and hand copies of it with the push set to zero, 2026-12-24). Even with
        nothing pushed the slow corners miss 100 ns, because the next stage's diode is slow at a
        few hundred nA. Hand copies with the 2 uA RSTMODE sink on IOUT switched off settled in
-       92 ns (tt) and 42 ns (ff_hot), so the sink does not hold IOUT and slows this row. No fix
-       yet; the row is listed in ``signoff/pending``.
+       92 ns (tt) and 42 ns (ff_hot), so the sink does not hold IOUT and slows this row. The
+       redesign (D3, D4) removed the sink and holds MP_out through the reset. The row is still
+       missed at ss_cold, where the bench's untrimmed code leaves the dim row near zero (design
+       notes), and stays in ``signoff/pending``.
      - ``dim`` bench, project row ``dim_after_dark``
+   * - D1
+     - Noise at full scale was 3973 uV at tt against 1000 uV. MT's gm falls at full scale and
+       every current crossing COL and S is referred through it.
+     - high
+     - Reset overdrive near 0.35 V with I_rst 6 uA, degenerated sinks, RC-filtered bias lines
+       with a bypass in reset, I_col 1 uA, a wider conveyor pair. The terms and their budget lines
+       are in the design notes. The dark figure has its own project row.
+     - ``noise`` bench at every corner (rows ``noise`` and ``noise_dark``), terms by
+       ``make noise-terms``
+   * - D2
+     - Three dark rows a sample hide the worst of 64, and the worst row moved by 35 nA between
+       sample draws.
+     - high
+     - The 3 sigma of the dark row over ten samples is a project row at every corner. The frame
+       bench is run with ten samples at ss_hot and ff_hot by ``make frame-mismatch``.
+     - ``calibrate`` bench with 10 samples (row ``dark_spread``), the recorded frame-mismatch run
+   * - D3
+     - Each rising RSTMODE edge put an 80 uA spike into the next stage.
+     - medium
+     - The gate line is split (GP_IN and GP_OUT) with break-before-make switches, MP_out holds
+       its last read through the reset and rejoins 20 ns after X, and no sink hangs on IOUT.
+     - ``settle`` bench, project row ``output_excursion``, with tests of its measure
+   * - D4
+     - A dim row after dark rows settled in 124 to 135 ns at the slow corners.
+     - medium
+     - As D3, which removed the RSTMODE sink that slowed the next stage.
+     - ``dim`` bench, project row ``dim_after_dark``
+   * - D5
+     - Full scale was 4.21 uA at ss_hot, 3.85 uA with IBIAS 10% low.
+     - medium
+     - I_rst near 6.6 uA (the bias mirror's reference is 10% narrower).
+     - ``transfer`` bench at every corner, and one recorded run at ss_hot with IBIAS 4.5 uA
+       (4.28 uA with the drawn cells, README, records outside CI)
+   * - D6
+     - The trim DAC's DNL and the comparator's offset were over their 15 nA lines.
+     - medium
+     - The comparator's threshold is centred on the corners' systematic offset. The lines are
+       judged through the spread of the dark row, and the budget is re-split in the design
+       notes.
+     - ``calibrate`` bench with 10 samples (rows ``dark_offset`` and ``dark_spread``)
+   * - D7
+     - Dark signal over a 32 us frame was mixed with the offset.
+     - medium
+     - A ``dark`` bench reads a row one frame after its reset at every corner and prints the
+       dark signal, for the model and the datasheet.
+     - ``dark`` bench
+   * - V1
+     - A filtered VBP jumps when the gate line joins it after a bright read.
+     - high
+     - VBP stays unfiltered. The frame reads bright rows followed by dark ones, and runs into
+       the next frame so that a row reset after a bright read is read again.
+     - ``frame`` bench (``next_frame_dark_max_na``)
+   * - V2
+     - An NMOS bypass cannot close on VBN at ss_cold, and calibration decides on a bias still
+       charging.
+     - high
+     - Low-threshold transmission gates, the filters charged while the logic is in reset, rst_n
+       held 3 us after the supply ramp. The design notes give the failure found on the way.
+     - ``calibrate`` bench from the supply ramp at every corner, with the earliest release of
+       rst_n
+   * - V3
+     - The worst of 63 rows over ten samples is about 4.3 sigma of the pixel spread.
+     - medium
+     - MR at 0.42/0.35 um to cut its charge and its spread. The spread is held by its 3 sigma.
+     - project row ``dark_spread``, the recorded frame-mismatch run
+   * - V4
+     - A degenerated VBN cannot bias the comparator's and amplifier's tails.
+     - medium
+     - An undegenerated VBT line for the tails and the comparator. I_col is uncascoded.
+     - ``calibrate`` at ss_cold, ``make crossings``
+   * - V5
+     - MC alone cannot carry I_src at the ss_cold reset level.
+     - medium
+     - A pfet_01v8_lvt bypass MBY from X to COL in reset.
+     - ``transfer`` bench's ``reset_error_mv`` at ss_cold, ``make crossings``

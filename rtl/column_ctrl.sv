@@ -15,7 +15,8 @@ module column_ctrl #(
     output logic       row_all,
     output logic [5:0] row_addr,
     output logic       sample,
-    output logic       done
+    output logic       done,
+    output logic       bias_bypass   // shorts the bias filters until the first clock after reset
 );
 
     typedef enum logic [1:0] {IDLE, CAL, PASS, FRAME} phase_t;
@@ -141,6 +142,15 @@ module column_ctrl #(
             row_addr <= row_next;
             sample   <= phase_next == FRAME && step_next == 1;
         end
+
+    // BIAS FILTER BYPASS
+    // Set by the reset itself, so the filters charge while the logic is held and open on the
+    // first clock edge after release.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            bias_bypass <= 1'b1;
+        else
+            bias_bypass <= 1'b0;
 
     // TRIM SEARCH
     // Bit b is tried from clock 15 - 2b. Its decision is latched at the falling edge of the

@@ -10,7 +10,8 @@ def square(t, period, high, delay=0.0):
     return high if t >= delay and phase < period / 2 else 0.0
 
 
-def write_calibrate(folder, done_after_edges, rst_release=50e-9):
+def write_calibrate(folder, done_after_edges, rst_release=50e-9, reads=(-40e-9, 70e-9)):
+    # read k is sampled at 2.3 us + k * 0.15 us, in the middle of its own level
     lines = ["time ck rst_n done sample iout"]
     step = 1e-9
     for index in range(int(3e-6 / step)):
@@ -18,8 +19,9 @@ def write_calibrate(folder, done_after_edges, rst_release=50e-9):
         ck = square(t, 100e-9, 1.8, delay=100e-9)
         rst_n = 1.8 if t >= rst_release else 0.0
         done = 1.8 if t >= 100e-9 * done_after_edges + 2e-9 else 0.0
-        sample = 1.8 if 2.3e-6 <= t < 2.4e-6 or 2.5e-6 <= t < 2.6e-6 else 0.0
-        iout = -40e-9 if t < 2.45e-6 else 70e-9
+        slot = min(max(round((t - 2.3e-6) / 150e-9), 0), len(reads) - 1)
+        sample = 1.8 if 0 <= t - 2.3e-6 - slot * 150e-9 < 50e-9 else 0.0
+        iout = reads[slot]
         lines.append(f"{t:.9e} {ck} {rst_n} {done} {sample} {iout}")
     (folder / "calibrate.dat").write_text("\n".join(lines) + "\n")
 
@@ -40,7 +42,17 @@ def test_calibrate_prints_the_worst_dark_read(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "cal_clocks = 17" in printed
     assert "dark_offset_na = 70" in printed
-    assert "dark_offset_signed_na = 70" in printed
+    assert "dark_row_na = 70" in printed
+
+
+@pytest.mark.parametrize("reads", [(-90e-9, 50e-9, 20e-9, 4.4e-6), (50e-9, 20e-9, -90e-9, 4.4e-6)])
+def test_calibrate_keeps_the_sign_of_the_worst_dark_row(tmp_path, capsys, reads):
+    write_calibrate(tmp_path, done_after_edges=17, reads=reads)
+    assert bench.main(["calibrate", str(tmp_path), "--rows", "d,d,d,f", "--reads", "4"]) == 0
+    printed = capsys.readouterr().out
+    assert "dark_row_na = -90\n" in printed
+    assert "dark_offset_na = 90\n" in printed
+    assert "fs_read_ua = 4.4\n" in printed
 
 
 def test_calibrate_fails_on_a_missing_read(tmp_path, capsys):
@@ -59,8 +71,63 @@ def test_classify_by_row_kind():
     assert groups == {"d": [1, 4], "l": [2, 5], "f": [3, 6]}
 
 
-def write_settle(folder, tau_up, tau_down):
-    lines = ["time iout sel2 sel3"]
+def test_classify_reads_of_the_next_frame_by_their_own_kinds():
+    # a five-row frame d,l,f,d,l, then rows 0 to 2 again, row 2 dark by then
+    groups = bench.classify([1, 2, 3, 4, 5, 6, 7, 8], "d", ["d", "l", "f"], ["d", "l", "d"])
+    assert groups == {"d": [1, 4, 6, 8], "l": [2, 5, 7], "f": [3]}
+
+
+def test_classify_fails_when_the_next_frame_takes_every_read():
+    with pytest.raises(bench.measure.MeasureError):
+        bench.classify([1, 2], "d", ["d"], ["d", "d"])
+
+
+FRAME_ROWS = 64
+
+
+def frame_reads(first=-60e-9, again=(-70e-9, 100e-9)):
+    """A frame of kinds d,l,f, then rows 0 to 3 of the next frame with row 2 dark."""
+    kinds = {"d": 20e-9, "l": 2.8e-6, "f": 4.4e-6}
+    reads = [kinds["dlf"[row % 3]] for row in range(FRAME_ROWS)]
+    reads[3] = first
+    return reads + [15e-9, 2.7e-6, again[0], again[1]]
+
+
+def write_frame(folder, reads):
+    lines = ["time iout sample"]
+    for index, value in enumerate(reads):
+        start = index * 500e-9
+        for t, strobe in ((start, 0.0), (start + 100e-9, 0.0), (start + 101e-9, 1.8), (start + 200e-9, 1.8),
+                          (start + 201e-9, 0.0)):
+            lines.append(f"{t:.9e} {value} {strobe}")
+    (folder / "frame.dat").write_text("\n".join(lines) + "\n")
+
+
+FRAME_OPTIONS = ["--rows", "d,l,f", "--reads", "68", "--next", "d,l,d,d"]
+
+
+@pytest.mark.parametrize("first, again, worst, worst_again", [
+    (-60e-9, (-70e-9, 110e-9), 110, 110),
+    (-130e-9, (-70e-9, 40e-9), 130, 70),
+    (-60e-9, (-110e-9, 70e-9), 110, 110),
+])
+def test_frame_takes_the_worst_dark_row_over_both_frames(tmp_path, capsys, first, again, worst, worst_again):
+    write_frame(tmp_path, frame_reads(first, again))
+    assert bench.main(["frame", str(tmp_path)] + FRAME_OPTIONS) == 0
+    printed = capsys.readouterr().out
+    assert f"dark_rows_max_na = {worst}\n" in printed
+    assert f"next_frame_dark_max_na = {worst_again}\n" in printed
+    assert "full_rows_min_ua = 4.4\n" in printed
+
+
+def test_frame_fails_when_the_run_stops_before_the_next_frame(tmp_path, capsys):
+    write_frame(tmp_path, frame_reads()[:FRAME_ROWS])
+    assert bench.main(["frame", str(tmp_path)] + FRAME_OPTIONS) == 1
+    assert "64 reads where the sequence makes 68" in capsys.readouterr().err
+
+
+def write_settle(folder, tau_up, tau_down, kicks=(), columns="time iout sel2 sel3"):
+    lines = [columns]
     for index in range(1500):
         t = index * 1e-9
         sel2 = 1.8 if 200e-9 <= t < 700e-9 else 0.0
@@ -71,6 +138,7 @@ def write_settle(folder, tau_up, tau_down):
             iout = 5e-6 * (1 - math.exp(-(t - 200e-9) / tau_up))
         else:
             iout = 5e-6 * math.exp(-(t - 703e-9) / tau_down)
+        iout += sum(size for when, size in kicks if index == round(when * 1e9))
         lines.append(f"{t:.9e} {iout} {sel2} {sel3}")
     (folder / "settle.dat").write_text("\n".join(lines) + "\n")
 
@@ -83,3 +151,40 @@ def test_settle_measures_each_row(tmp_path):
     assert figures["t_settle_to_dark_ns"] == pytest.approx(tau_down * math.log(200) * 1e9, rel=0.08)
     assert figures["iout_final_ua"] == pytest.approx(5.0, rel=0.01)
 
+
+
+def test_settle_prints_the_excursion_only_when_asked(tmp_path, capsys):
+    write_settle(tmp_path, 8e-9, 4e-9, kicks=[(1000e-9, -0.3e-6)])
+    assert bench.main(["settle", str(tmp_path), "--rows", "2,3"]) == 0
+    assert "iout_excursion_ua" not in capsys.readouterr().out
+    assert bench.main(["settle", str(tmp_path), "--rows", "2,3", "--excursion"]) == 0
+    assert "iout_excursion_ua = 0.3\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("spike, dip", [(2.5e-6, 0.8e-6), (0.8e-6, 2.5e-6)])
+@pytest.mark.parametrize("spike_at, dip_at", [(400e-9, 1000e-9), (500e-9, 100e-9)])
+def test_settle_excursion_is_the_worst_kick_past_the_range(tmp_path, spike, dip, spike_at, dip_at):
+    # the spike lands on the bright row's 5 uA and the dip on a dark stretch near 0
+    write_settle(tmp_path, 8e-9, 4e-9, kicks=[(spike_at, spike), (dip_at, -dip)])
+    figures = bench.settle(tmp_path, [2, 3], excursion=True)
+    assert figures["iout_excursion_ua"] == pytest.approx(max(spike, dip) * 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("early, late", [(3e-6, 0.4e-6), (0.4e-6, 3e-6)])
+def test_settle_excursion_is_judged_from_its_start_time_only(tmp_path, capsys, early, late):
+    # a spike on a dark stretch before 150 ns and a dip after the bright row
+    write_settle(tmp_path, 8e-9, 4e-9, kicks=[(100e-9, early), (1000e-9, -late)])
+    assert bench.main(["settle", str(tmp_path), "--rows", "2,3", "--excursion", "--excursion-from", "150"]) == 0
+    assert f"iout_excursion_ua = {late * 1e6:.6g}\n" in capsys.readouterr().out
+
+
+def test_settle_excursion_after_the_run_fails(tmp_path, capsys):
+    write_settle(tmp_path, 8e-9, 4e-9)
+    assert bench.main(["settle", str(tmp_path), "--rows", "2,3", "--excursion", "--excursion-from", "2000"]) == 1
+    assert "no values" in capsys.readouterr().err
+
+
+def test_settle_without_iout_fails(tmp_path, capsys):
+    write_settle(tmp_path, 8e-9, 4e-9, columns="time iin sel2 sel3")
+    assert bench.main(["settle", str(tmp_path), "--rows", "2,3", "--excursion"]) == 1
+    assert "no vector iout" in capsys.readouterr().err

@@ -88,3 +88,37 @@ def test_worst_magnitude_keeps_its_sign_in_either_order(values):
 def test_worst_of_nothing_fails():
     with pytest.raises(measure.MeasureError):
         measure.worst_magnitude([])
+
+
+def test_excursion_is_zero_inside_the_range():
+    assert measure.excursion([0.0, 2e-6, 5e-6, 1e-6], 0.0, 5e-6) == 0.0
+
+
+def test_excursion_above_is_measured_from_the_top_of_the_range():
+    assert measure.excursion([1e-6, 6.5e-6, 5e-6], 0.0, 5e-6) == pytest.approx(1.5e-6)
+
+
+def test_excursion_below_zero_is_positive():
+    assert measure.excursion([1e-6, -0.4e-6, 5e-6], 0.0, 5e-6) == pytest.approx(0.4e-6)
+
+
+@pytest.mark.parametrize("spike, dip", [(3e-6, 0.7e-6), (0.7e-6, 3e-6)])
+@pytest.mark.parametrize("spike_first", [True, False])
+def test_excursion_takes_the_larger_of_a_spike_and_a_dip(spike, dip, spike_first):
+    high = 4.4e-6
+    pieces = [[high + spike], [-dip]]
+    if not spike_first:
+        pieces.reverse()
+    values = [2e-6] + pieces[0] + [2e-6] + pieces[1] + [high]
+    assert measure.excursion(values, 0.0, high) == pytest.approx(max(spike, dip))
+
+
+@pytest.mark.parametrize("values, low, high", [
+    ([], 0.0, 5e-6),
+    ([1e-6, math.nan, 2e-6], 0.0, 5e-6),
+    ([1e-6, 2e-6], 5e-6, 0.0),
+    ([1e-6, 2e-6], 0.0, 0.0),
+])
+def test_excursion_of_bad_input_fails(values, low, high):
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(values, low, high)

@@ -33,8 +33,16 @@ def test_missing_vector_fails(tmp_path):
     "time iout\n0 1\n2 2\n1 3\n",
     "time iout\n0 1\n1 nan\n2 3\n",
     "time iout\n0 1\n",
+    "time iout\n1 1\n1 2\n",
     "",
 ])
 def test_garbled_file_fails(tmp_path, text):
     with pytest.raises(waveform.WaveformError):
         waveform.read(write(tmp_path, text))
+
+
+def test_a_time_printed_twice_keeps_its_last_point(tmp_path):
+    data = waveform.read(write(tmp_path, "time iout\n0 1\n1 2\n1 3\n2 4\n"), ["iout"])
+    assert data["time"] == [0.0, 1.0, 2.0]
+    assert data["iout"] == [1.0, 3.0, 4.0]
+

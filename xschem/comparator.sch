@@ -82,7 +82,7 @@ C {lab_pin.sym} 2420 470 0 1 {name=l52 lab=CIN}
 C {lab_pin.sym} 2380 500 0 0 {name=l53 lab=HN}
 C {lab_pin.sym} 2420 530 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 2420 500 0 1 {name=l55 lab=VSS}
-T {half LSB, 15.6 nA} 2470 450 0 0 0.2 0.2 {}
+T {one unit, 15.6 nA} 2470 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 700 0 0 {name=MRSTN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 670 0 1 {name=l56 lab=CIN}
 C {lab_pin.sym} 280 700 0 0 {name=l57 lab=RSTC}
@@ -389,3 +389,9 @@ C {lab_pin.sym} 1540 2700 0 0 {name=l257 lab=QI}
 C {lab_pin.sym} 1580 2730 0 1 {name=l258 lab=VSS}
 C {lab_pin.sym} 1580 2700 0 1 {name=l259 lab=VSS}
 T {logic, 2:1} 1630 2650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2820 500 0 0 {name=MHSRC L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2840 470 0 1 {name=l200 lab=VDD}
+C {lab_pin.sym} 2800 500 0 0 {name=l201 lab=HG}
+C {lab_pin.sym} 2840 530 0 1 {name=l202 lab=CIN}
+C {lab_pin.sym} 2840 500 0 1 {name=l203 lab=VDD}
+T {one unit into CIN, centres the threshold} 2890 450 0 0 0.2 0.2 {}

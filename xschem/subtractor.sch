@@ -10,86 +10,78 @@ C {iopin.sym} -600 -320 0 0 {name=p3 lab=IOUT}
 C {iopin.sym} -600 -280 0 0 {name=p4 lab=CIN}
 C {ipin.sym} -600 -240 0 0 {name=p5 lab=CAL}
 C {ipin.sym} -600 -200 0 0 {name=p6 lab=CAL_B}
-C {ipin.sym} -600 -160 0 0 {name=p7 lab=RSTMODE}
-C {ipin.sym} -600 -120 0 0 {name=p8 lab=RSTMODE_B}
-C {ipin.sym} -600 -80 0 0 {name=p9 lab=VBP}
-C {ipin.sym} -600 -40 0 0 {name=p10 lab=VBPC}
-C {ipin.sym} -600 0 0 0 {name=p11 lab=VBN}
-C {ipin.sym} -600 40 0 0 {name=p12 lab=VBNC}
-C {iopin.sym} -600 80 0 0 {name=p13 lab=VDD}
-C {iopin.sym} -600 120 0 0 {name=p14 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPIN L=1.5 W=7 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {ipin.sym} -600 -160 0 0 {name=p7 lab=TO_VBP}
+C {ipin.sym} -600 -120 0 0 {name=p8 lab=TO_VBP_B}
+C {ipin.sym} -600 -80 0 0 {name=p9 lab=TO_X}
+C {ipin.sym} -600 -40 0 0 {name=p10 lab=TO_X_B}
+C {ipin.sym} -600 0 0 0 {name=p11 lab=TO_J}
+C {ipin.sym} -600 40 0 0 {name=p12 lab=TO_J_B}
+C {ipin.sym} -600 80 0 0 {name=p13 lab=VBP}
+C {ipin.sym} -600 120 0 0 {name=p14 lab=VBPC}
+C {ipin.sym} -600 160 0 0 {name=p15 lab=VBN}
+C {ipin.sym} -600 200 0 0 {name=p16 lab=VBNC}
+C {iopin.sym} -600 240 0 0 {name=p17 lab=VDD}
+C {iopin.sym} -600 280 0 0 {name=p18 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPIN L=1.5 W=3.5 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=NI}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GP}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GP_IN}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {7 units, 10.5 um2} 70 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 0 0 0 {name=MPINC L=0.5 W=7 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {7 units of 0.5/1.5, Vov about 0.3 V at 7 uA for low gm at a bright read} 70 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 0 0 0 {name=MPINC L=0.5 W=3.5 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 470 30 0 1 {name=l5 lab=X}
 C {lab_pin.sym} 430 0 0 0 {name=l6 lab=VBPC}
 C {lab_pin.sym} 470 -30 0 1 {name=l7 lab=NI}
 C {lab_pin.sym} 470 0 0 1 {name=l8 lab=VDD}
 T {cascode, as MPRC} 520 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MPOUT L=1.5 W=7 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MPOUT L=1.5 W=3.5 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 30 0 1 {name=l9 lab=NO}
-C {lab_pin.sym} 880 0 0 0 {name=l10 lab=GP}
+C {lab_pin.sym} 880 0 0 0 {name=l10 lab=GP_OUT}
 C {lab_pin.sym} 920 -30 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 920 0 0 1 {name=l12 lab=VDD}
 T {matches MPIN} 970 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1350 0 0 0 {name=MPOUTC L=0.5 W=7 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1350 0 0 0 {name=MPOUTC L=0.5 W=3.5 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1370 30 0 1 {name=l13 lab=S}
 C {lab_pin.sym} 1330 0 0 0 {name=l14 lab=VBPC}
 C {lab_pin.sym} 1370 -30 0 1 {name=l15 lab=NO}
 C {lab_pin.sym} 1370 0 0 1 {name=l16 lab=VDD}
 T {matches MPINC} 1420 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MGBN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l17 lab=GP}
-C {lab_pin.sym} -20 300 0 0 {name=l18 lab=RSTMODE}
+C {lab_pin.sym} 20 270 0 1 {name=l17 lab=GP_IN}
+C {lab_pin.sym} -20 300 0 0 {name=l18 lab=TO_VBP}
 C {lab_pin.sym} 20 330 0 1 {name=l19 lab=VBP}
 C {lab_pin.sym} 20 300 0 1 {name=l20 lab=VSS}
-T {GP to VBP, reset} 70 240 0 0 0.2 0.2 {}
+T {GP_IN to VBP, reset} 70 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 300 0 0 {name=MGBP L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 470 330 0 1 {name=l21 lab=GP}
-C {lab_pin.sym} 430 300 0 0 {name=l22 lab=RSTMODE_B}
+C {lab_pin.sym} 470 330 0 1 {name=l21 lab=GP_IN}
+C {lab_pin.sym} 430 300 0 0 {name=l22 lab=TO_VBP_B}
 C {lab_pin.sym} 470 270 0 1 {name=l23 lab=VBP}
 C {lab_pin.sym} 470 300 0 1 {name=l24 lab=VDD}
-T {GP to VBP, reset} 520 240 0 0 0.2 0.2 {}
+T {GP_IN to VBP, reset} 520 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 300 0 0 {name=MGXN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 270 0 1 {name=l25 lab=GP}
-C {lab_pin.sym} 880 300 0 0 {name=l26 lab=RSTMODE_B}
+C {lab_pin.sym} 920 270 0 1 {name=l25 lab=GP_IN}
+C {lab_pin.sym} 880 300 0 0 {name=l26 lab=TO_X}
 C {lab_pin.sym} 920 330 0 1 {name=l27 lab=X}
 C {lab_pin.sym} 920 300 0 1 {name=l28 lab=VSS}
-T {GP to X, read} 970 240 0 0 0.2 0.2 {}
+T {GP_IN to X, read} 970 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1350 300 0 0 {name=MGXP L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1370 330 0 1 {name=l29 lab=GP}
-C {lab_pin.sym} 1330 300 0 0 {name=l30 lab=RSTMODE}
+C {lab_pin.sym} 1370 330 0 1 {name=l29 lab=GP_IN}
+C {lab_pin.sym} 1330 300 0 0 {name=l30 lab=TO_X_B}
 C {lab_pin.sym} 1370 270 0 1 {name=l31 lab=X}
 C {lab_pin.sym} 1370 300 0 1 {name=l32 lab=VDD}
-T {GP to X, read} 1420 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MSUBC L=1 W=6 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {GP_IN to X, read} 1420 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MSUBC L=1 W=6.7 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l33 lab=S}
 C {lab_pin.sym} -20 600 0 0 {name=l34 lab=VBNC}
 C {lab_pin.sym} 20 630 0 1 {name=l35 lab=NS}
 C {lab_pin.sym} 20 600 0 1 {name=l36 lab=VSS}
-T {unit cascode x6} 70 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 450 600 0 0 {name=MSUB L=4 W=6 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode, as MNRC} 70 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 600 0 0 {name=MSUB L=4 W=6.7 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 470 570 0 1 {name=l37 lab=NS}
 C {lab_pin.sym} 430 600 0 0 {name=l38 lab=VBN}
-C {lab_pin.sym} 470 630 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 470 630 0 1 {name=l39 lab=NRS}
 C {lab_pin.sym} 470 600 0 1 {name=l40 lab=VSS}
-T {I_sub, 6 whole units} 520 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=MCENC L=1 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 570 0 1 {name=l41 lab=S}
-C {lab_pin.sym} 880 600 0 0 {name=l42 lab=VBNC}
-C {lab_pin.sym} 920 630 0 1 {name=l43 lab=NC}
-C {lab_pin.sym} 920 600 0 1 {name=l44 lab=VSS}
-T {centring cascode} 970 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 600 0 0 {name=MCEN L=4 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1370 570 0 1 {name=l45 lab=NC}
-C {lab_pin.sym} 1330 600 0 0 {name=l46 lab=VBN}
-C {lab_pin.sym} 1370 630 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 1370 600 0 1 {name=l48 lab=VSS}
-T {last unit, 1 um less centring} 1420 540 0 0 0.2 0.2 {}
+T {I_sub, 6.7 units: I_src less the typical reset-to-read terms} 520 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MOUTN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l49 lab=S}
 C {lab_pin.sym} -20 900 0 0 {name=l50 lab=CAL_B}
@@ -114,21 +106,20 @@ C {lab_pin.sym} 1330 900 0 0 {name=l62 lab=CAL_B}
 C {lab_pin.sym} 1370 870 0 1 {name=l63 lab=CIN}
 C {lab_pin.sym} 1370 900 0 1 {name=l64 lab=VDD}
 T {S to CIN, calibration} 1420 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MPDS L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l65 lab=IOUT}
-C {lab_pin.sym} -20 1200 0 0 {name=l66 lab=RSTMODE}
-C {lab_pin.sym} 20 1230 0 1 {name=l67 lab=NP}
-C {lab_pin.sym} 20 1200 0 1 {name=l68 lab=VSS}
-T {IOUT pull-down switch} 70 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 450 1200 0 0 {name=MPDC L=1 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 470 1170 0 1 {name=l69 lab=NP}
-C {lab_pin.sym} 430 1200 0 0 {name=l70 lab=VBNC}
-C {lab_pin.sym} 470 1230 0 1 {name=l71 lab=NPD}
-C {lab_pin.sym} 470 1200 0 1 {name=l72 lab=VSS}
-T {unit cascode x2} 520 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=MPD L=4 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1170 0 1 {name=l73 lab=NPD}
-C {lab_pin.sym} 880 1200 0 0 {name=l74 lab=VBN}
-C {lab_pin.sym} 920 1230 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 920 1200 0 1 {name=l76 lab=VSS}
-T {2 uA, above the offset} 970 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1200 0 0 {name=RSUB L=37.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1230 0 1 {name=l77 lab=NRS}
+C {lab_pin.sym} 0 1170 0 1 {name=l78 lab=VSS}
+C {lab_pin.sym} -20 1200 0 0 {name=l79 lab=VSS}
+T {0.25 V at 6.7 uA, as RNR} 70 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 1200 0 0 {name=MGJN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 470 1170 0 1 {name=l80 lab=GP_IN}
+C {lab_pin.sym} 430 1200 0 0 {name=l81 lab=TO_J}
+C {lab_pin.sym} 470 1230 0 1 {name=l82 lab=GP_OUT}
+C {lab_pin.sym} 470 1200 0 1 {name=l83 lab=VSS}
+T {joins MPOUT, read} 520 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1200 0 0 {name=MGJP L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 1230 0 1 {name=l84 lab=GP_OUT}
+C {lab_pin.sym} 880 1200 0 0 {name=l85 lab=TO_J_B}
+C {lab_pin.sym} 920 1170 0 1 {name=l86 lab=GP_IN}
+C {lab_pin.sym} 920 1200 0 1 {name=l87 lab=VDD}
+T {joins MPOUT, read} 970 1140 0 0 0.2 0.2 {}

@@ -27,59 +27,261 @@ then the row sequence (five 100 ns clocks a row, Iout valid 100 ns after row sel
 
 ## Results
 
-Figures from the CI run of 2026-12-24 on commit 14b2b70 (`.ci/run` on a clean clone, `signoff run
-signoff/column.toml`, verdict SIGNOFF OPEN). Where a row has mismatch samples, the worst sample of
-the corner is given.
+Figures from the CI run of commit 50cda7d (`.ci/run` on a clean clone with an empty HOME,
+2026-12-24), except the dim row, which is from the incomplete CI run of commit 0c8f841 (below,
+under set-up and use), where the dim bench reads at the corner's trimmed code. In that run the
+settling and excursion figures, the worst dark offsets and the dark_spread spans, which were
+compared, are the same as these to the printed digit. The column's benches simulate the four drawn cells as
+extracted and the trim DAC, the comparator and the readout's gates as schematics. Where a row
+has mismatch samples, the worst sample of the corner is given.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| settling, dark to full scale | at most 100 ns | 40.7 | 42.2 | 50.9 | 37.8 | met |
-| settling, stretch | at most 50 ns | 40.7 | 42.2 | 50.9 | 37.8 | missed at ss_hot (stretch, gates nothing) |
+| settling, dark to full scale | at most 100 ns | 54.9 | 59.1 | 64.8 | 57.3 | met |
+| settling, stretch | at most 50 ns | 54.9 | 59.1 | 64.8 | 57.3 | missed (stretch, gates nothing) |
 | cal_clocks | at most 20 clocks | 18 | 18 | 18 | 18 | met |
-| dark_offset, 10 samples | at most 100 nA | 45.2 | 33.4 | 37.8 | 51.0 | met |
-| offset_before_trim | printed, nA | 4.7 | -111.8 | -192.9 | 14.7 | printed |
-| trim_range | at least 600 nA | 969 | 925 | 928 | 1010 | met |
-| full_scale | at least 4.0 uA | 4.43 | 4.35 | 4.21 | 4.46 | met |
-| noise | at most 1000 uV rms | 3973 | 3505 | 2331 | 3865 | missed, pending |
-| power | at most 180 uW, tt | 66.2 | | | | met |
-| function_corners | at least 4.0 uA | 4.43 | 4.38 | 4.19 | 4.50 | met |
-| function_frame, 3 samples | at most 100 nA, tt | 60.0 | | | | met |
-| loop_stability | at least 60 deg | 68.0 | 69.2 | 72.0 | 63.9 | met |
-| dim_after_dark (project row) | at most 100 ns | 98.8 | 123.7 | 134.7 | 76.1 | missed at ss corners, pending |
+| dark_offset, 10 samples | at most 100 nA | 45.1 | 59.4 | 50.3 | 69.6 | met |
+| offset_before_trim | printed, nA | -1.7 | -263.8 | -351.9 | 17.6 | printed |
+| trim_range | at least 600 nA | 1034 | 1036 | 1013 | 1028 | met |
+| full_scale | at least 4.0 uA | 5.15 | 5.04 | 4.47 | 5.08 | met |
+| noise | at most 1000 uV rms | 605 | 550 | 579 | 655 | met |
+| power | at most 180 uW, tt | 74.2 | | | | met |
+| function_corners | at least 4.0 uA | 4.84 | 4.72 | 4.16 | 5.01 | met |
+| function_frame, 3 samples | at most 100 nA, tt | 54.2 | | | | met |
+| loop_stability | at least 60 deg | 68.4 | 73.1 | 73.1 | 65.5 | met |
+| noise_dark (project row) | at most 1000 uV rms | 298 | 287 | 368 | 322 | met |
+| dark_spread, mean and 3 sigma of 10 samples (project row) | within 100 nA | 89.7 | 128.2 | 89.3 | -108.7 | missed at ss_cold and ff_hot, pending |
+| dim_after_dark (project row) | at most 100 ns | 73.8 | 110.4 | 100.2 | 57.2 | missed at ss_cold and ss_hot, pending |
+| output_excursion (project row) | at most 1 uA | 2.99 | 0.70 | 0.83 | 4.41 | missed at tt and ff_hot, pending |
 | model_agreement, fpn_stretch | | | | | | model not built yet |
 | logic_bench, logic_reset | | | | | | RTL bench not built yet |
 | flow_setup_slack, flow_hold_slack, flow_violations | | | | | | flow not built yet |
 
-The noise row misses at full scale (dark alone is 382 to 475 uV in the same run); the reason and
-three recorded attempts are in `doc/design_notes.rst`. The project row dim_after_dark (review case
-C3) reads a dim row into the next stage's diode after dark rows that push 100 nA into IOUT; it
-settles to 0.5% of its final value too slowly at the slow corners (`doc/design_notes.rst`, dim row
-after dark rows). The whole column with its logic reads a
-64-row frame at tt with its worst dark row at 60.0 nA; its low-light rows average 2.69 to 2.90 uA
-and its full-scale rows read 4.35 uA or more over the three samples (printed by the frame bench).
-The calibrate bench's full-scale row has a fixed exposure, so its gate swing is 249 mV at tt but
-218 to 225 mV at the slow corners and 283 mV at ff_hot (printed as `fs_swing_mv`). At the slow
-corners function_corners is therefore read below the 250 mV swing, on the safe side; at ff_hot it
-is read above it, and the transfer bench, at exactly 250 mV, gives 4.46 uA there.
+The dark_spread figures are the outer end of the mean plus or minus three sigma of the ten
+samples' dark rows, as signoff judges them. That run's verdict was SIGNOFF FAIL for the column,
+because dark_spread and the fault thin_compensation_cap failed outside `signoff/pending`; both
+are listed there now. The four drawn cells end SIGNOFF PASS. The transfer
+bench's reset error at ss_cold, which shows that the reset reaches its level there (review V5),
+is 0.16 mV. The two missed project rows and their attempts are in `signoff/pending` and
+`doc/design_notes.rst`. Rows still missed, cells and runs not yet made and faults not yet planted
+are listed in `signoff/pending`, each with its reason.
 
-Every figure above comes from the schematic (first-cut transistors, estimated wire loads), not from
-an extracted layout. Rows still missed, cells not drawn and faults not yet planted are listed in
-`signoff/pending`, each with its reason.
+### Drawn cells
+
+Each drawn cell has its own configuration, in which DRC (KLayout deck and Magic) and LVS pass and
+its one row is simulated on its extracted netlist at the four corners (CI run of commit 0c8f841,
+whose cell configurations ended).
+
+| cell | size | row | limit | extracted, worst to best | verdict |
+|---|---|---|---|---|---|
+| pixel | 10.0 x 10.0 um | settling | at most 100 ns | 59.6 (ss_hot) to 47.7 ns | SIGNOFF PASS |
+| conveyor | 20.4 x 30.7 um | loop_stability | at least 60 deg | 65.0 (ff_hot) to 73.0 deg | SIGNOFF PASS |
+| iref_mirror | 95.1 x 70.3 um | full_scale | at least 4.0 uA | 4.46 (ss_hot) to 5.29 uA | SIGNOFF PASS |
+| subtractor | 36.4 x 17.0 um | settling | at most 100 ns | 62.5 (ss_hot) to 51.6 ns | SIGNOFF PASS |
+
+The cell configurations simulate the drawn pixel beside their own cell, so the column line's
+capacitance is in every cell's run, and the other cells as schematics. The four layout scripts
+share their drawing primitives in `layout/common.tcl`.
+
+### Records outside CI
+
+Crossings (`make crossings` at commit e2ed644, 2026-12-24, cut short after its calibrate and settle
+runs had their own samples started, and completed for transfer, trim, loop and noise by the same
+`signoff sim` call with `--samples 0`; the Makefile now passes `--samples 0`). Every block works at
+every crossing. The only row missed is the output excursion, as at the main corners.
+
+| crossing | settling ns | excursion uA | dark row nA | full-scale read uA | full_scale uA | trim range nA | loop deg | noise uV |
+|---|---|---|---|---|---|---|---|---|
+| ss, 0 C, 1.62 V, passives low | 47.9 | 1.19 | 44.1 | 4.76 | 5.15 | 1041 | 67.8 | 598 |
+| ss, 70 C, 1.62 V, passives low | 53.1 | 1.46 | 21.9 | 4.16 | 4.65 | 1026 | 67.9 | 629 |
+| ff, 70 C, 1.62 V, passives low | 59.0 | 2.53 | -38.4 | 5.16 | 4.98 | 1010 | 66.7 | 664 |
+| ff, 0 C, 1.98 V, passives low | 50.4 | 5.48 | 40.4 | 5.49 | 5.45 | 1029 | 64.3 | 705 |
+| ff, 70 C, 1.98 V, passives high | 67.7 | 3.93 | 6.8 | 5.36 | 4.99 | 1027 | 69.9 | 613 |
+
+At the first crossing the calibrate bench also ran seven mismatch samples before the run was
+stopped: their worst dark rows were 35.5 to 68.1 nA.
+
+Full scale with IBIAS 10% low: 4.28 uA at ss_hot (`signoff sim signoff/column.toml transfer
+--corner ss_hot --samples 0 --at ibias=4.5u` at commit dfa1e26, 2026-12-25, with the drawn cells
+extracted), against the 4.0 uA that the plan asks. An earlier run with all cells as schematics,
+before they were drawn, gave 4.24 uA, against 4.44 uA at 5 uA in the same setting.
+
+Dark signal of one frame (dark bench, a dark row read 32 us after its reset, commit e2ed644): 11.6
+nA at tt, 8.2 nA at ss_cold, 129.6 nA at ss_hot and 207.9 nA at ff_hot. At the hot corners it is
+the kit junction's reverse current, and it adds to the offset of every dark row that a frame
+reads.
+
+Scene change (`make scene-change` at commit 67d45c4, 2026-12-25, the studies configuration's
+`scene` bench, untrimmed, drawn cells as in the column's configuration). Rows 3 to 18 carry 5 nA
+and sit below ground, so their MR draws from COL. Row 1 is read once with that scene kept and once
+with those rows darkened after row 1's reset; the difference is the error of a changing scene
+(review finding R6). Row 1 reads about 1 uA rather than a dark level, because the untrimmed
+column at ss_hot would take a dark row below zero, where the output clips (design notes, scene
+change row clipped at ss_hot); the error is the leak on COL and adds to any row that is read.
+
+| corner | row, scene kept nA | row, scene changed nA | error nA | per saturated row nA |
+|---|---|---|---|---|
+| tt | 890.9 | 952.4 | 61.5 | 3.84 |
+| ss_cold | 553.6 | 614.6 | 61.0 | 3.81 |
+| ss_hot | 337.0 | 364.8 | 27.8 | 1.74 |
+| ff_hot | 1014.2 | 1068.5 | 54.3 | 3.40 |
+
+Each is within the plan's bound of one photocurrent, 5 nA, per saturated row (80 nA for 16
+rows). The datasheet, not written yet, is to state it.
+
+Frame over mismatch (2026-12-25, circuit of commit 67d45c4): the frame bench with ten mismatch
+samples, from three `signoff sim` calls side by side: ss_hot on KLU, and ss_hot and ff_hot on a
+copy of the deck without KLU, as the frame bench itself now runs at every corner. They were
+stopped after about 2 h 40 min to free the cores for CI, so not all samples ran. Four of the
+eight KLU samples at ss_hot that ended stopped on a time step too small (design notes, frame
+samples stopped on KLU); its samples 1, 2 and 4 read within 0.4 nA of the
+runs without KLU, and its sample 7, which only KLU reached, is given below. Figures in nA
+except full scale.
+
+| corner, sample (default solver unless marked) | worst dark row | mean of dark rows | full-scale rows, least (uA) | dark rows after a bright read, worst |
+|---|---|---|---|---|
+| ss_hot 1 | 166.6 | 131.5 | 4.27 | 166.6 |
+| ss_hot 2 | 123.7 | 85.1 | 4.30 | 123.7 |
+| ss_hot 3 | 124.7 | 95.0 | 4.11 | 124.7 |
+| ss_hot 4 | 157.8 | 111.0 | 4.31 | 153.2 |
+| ss_hot 5 | 131.8 | 92.9 | 4.22 | 121.3 |
+| ss_hot 7 (KLU) | 137.1 | 109.6 | 4.34 | 137.1 |
+| ff_hot 1 | 206.9 | 149.2 | 5.16 | 206.9 |
+| ff_hot 2 | 165.9 | 117.5 | 5.25 | 165.9 |
+| ff_hot 3 | 158.0 | 113.9 | 4.95 | 154.0 |
+| ff_hot 4 | 177.9 | 126.8 | 5.22 | 171.1 |
+| ff_hot 5 | 201.9 | 152.4 | 5.16 | 195.5 |
+| ff_hot 6 | 132.0 | 91.7 | 5.03 | 132.0 |
+
+The worst dark row is 166.6 nA at ss_hot and 206.9 nA at ff_hot, both in sample 1. Most of it is
+the frame's dark signal (129.6 and 207.9 nA in the dark bench above), which the specification's
+frame row judges at tt only. Samples 6, 8, 9 and 10 at ss_hot and 7 to 10 at ff_hot are not run
+without KLU, and are listed in `signoff/pending`.
 
 ## Blocks
 
 | block | kind | file |
 |---|---|---|
-| pixel | xschem leaf cell | `xschem/pixel.sch` |
-| iref_mirror | xschem leaf cell | `xschem/iref_mirror.sch` |
-| conveyor | xschem leaf cell | `xschem/conveyor.sch` |
-| subtractor | xschem leaf cell | `xschem/subtractor.sch` |
+| pixel | xschem leaf cell, drawn in Magic | `xschem/pixel.sch`, `layout/pixel.tcl` |
+| iref_mirror | xschem leaf cell, drawn in Magic | `xschem/iref_mirror.sch`, `layout/iref_mirror.tcl` |
+| conveyor | xschem leaf cell, drawn in Magic | `xschem/conveyor.sch`, `layout/conveyor.tcl` |
+| subtractor | xschem leaf cell, drawn in Magic | `xschem/subtractor.sch`, `layout/subtractor.tcl` |
 | trim_dac | xschem leaf cell | `xschem/trim_dac.sch` |
 | comparator | xschem leaf cell | `xschem/comparator.sch` |
 | readout | hand-written SPICE | `spice/readout.spice` |
 | pixel_column | SPICE typed out by `spice/pixel_column.py` | `spice/pixel_column.spice` |
 | column | hand-written SPICE | `spice/column.spice` |
 | column_ctrl | SystemVerilog | `rtl/column_ctrl.sv` |
+
+## Layout
+
+A drawn cell is a Magic Tcl script, `layout/CELL.tcl`, that places the kit's own device
+generators and paints the wiring. `make gds` writes `build/gds/CELL.gds`, and `make plots` renders
+`doc/plots/CELL_layout.png` with KLayout. A cell is added by naming it in `DRAWN` in the Makefile
+and giving its signoff configuration the layout key `build/gds/{cell}.gds`.
+`signoff extract signoff/CELL.toml CELL` matches the layout against its schematic in seconds and
+writes the extracted netlist to `build/extracted/CELL.spice`.
+
+The pixel is a 10 um x 10 um tile that abuts in a column of 64 and side by side. The 5 um x 5 um
+photodiode fills the upper left quarter with a single contact in its corner, and the three
+transistors sit in a row below it. The row lines run under the transistors, so that no row line
+crosses the PD wiring.
+
+| port | layer | runs |
+|---|---|---|
+| COL | metal2 | bottom edge to top edge |
+| VSS | metal2, and metal1 | bottom edge to top edge, and left edge to right edge |
+| SEL | metal1 | left edge to right edge |
+| RST | metal1 | left edge to right edge |
+| PD | metal1 pad on the local-interconnect node | inside the cell |
+
+![pixel layout](doc/plots/pixel_layout.png)
+
+The conveyor is 20.4 um wide and 30.7 um tall. The keep-alive resistor RK fills the lower third
+as a 23-finger snake, and the 9 um x 9 um MIM capacitor CA lies over it with its bottom plate on
+VSS. Five transistor rows sit above them. From the bottom they hold MT, MB and MK, then the input
+pair with MC, the followers with MRS and MBY, the load mirror and, under the VDD rail, the source
+mirror. The input pair, the followers and both mirrors are interdigitated about a common centre
+(MIC MIR MIR MIC, MFC MFR MFR MFC, MLC MLR MLR MLC and MSC MSR MPB MPB MSR MSC), with a dummy at
+each end of every matched row. The two tail contacts of the input pair are joined to MT on a
+metal1 track below the row. MK, MC and MBY are stacked at the right edge, so COL and X stay in
+short metal2 runs below the RSTMODE lines.
+
+| port | layer | runs |
+|---|---|---|
+| COL | metal2 | from MK up to the follower gates, inside the cell |
+| X | metal2 | from MC up to MBY, inside the cell |
+| RSTMODE | metal1 | left edge to right edge, with no device on it |
+| RSTMODE_B | metal1 | left edge to right edge |
+| VBN | metal1 | left edge to right edge |
+| VBT | metal1 | left edge to right edge |
+| VREG | metal1 | left edge to right edge |
+| VDD | metal1 | left edge to right edge, along the top |
+| VSS | metal1 | left edge to right edge, along the bottom and above the resistor |
+
+![conveyor layout](doc/plots/conveyor_layout.png)
+
+The subtractor is a 36.4 um x 17.0 um block. The mirror (MPIN, MPOUT) and its cascodes (MPINC,
+MPOUTC) fill two rows in one n-well at the top, each row holding 14 units in ABBA order with a
+dummy tied to VDD at either end. The input units are contacted at the lower end of their gates
+and the output units at the upper end, so GP_IN and GP_OUT each run as a single metal1 strap along
+the mirror row. The sink cascode MSUBC, the sink MSUB and RSUB lie below. RSUB is drawn as two
+18.65 um bars in series inside its substrate ring, which also ties the substrate to VSS.
+
+The five transmission gates stand in a column at the right edge, each with its P and N side by
+side. GP_IN and S reach them in metal2 from spines on their left, and the switch controls leave in
+metal3 towards the right edge, so no control line crosses GP_IN, GP_OUT or S. The extracted wiring
+adds 13 fF to GP_IN and 10 fF to GP_OUT.
+
+| port | layer | runs |
+|---|---|---|
+| X, S | metal1 | left edge to the switch column |
+| VBPC, VBNC, VBN | metal1 | left edge to their gate rows |
+| VDD | metal1 | left edge along the top |
+| VSS | metal1 | left edge along the bottom of the sink rows |
+| IOUT, CIN, VBP | metal1 | switch column to the right edge |
+| CAL, CAL_B, TO_VBP, TO_VBP_B, TO_X, TO_X_B, TO_J, TO_J_B | metal3 | switch column to the right edge |
+
+![subtractor layout](doc/plots/subtractor_layout.png)
+
+The bias cell, iref_mirror, is 95.1 um wide and 70.3 um tall. Its transistors stand in rows along
+the bottom edge above a VSS rail with a substrate tap: the bypass switches with their inverter
+and the VCM diode on the left, the PMOS mirror in the middle and the NMOS lines on the right. A
+channel of 17 metal3 tracks, one for each net that leaves its group, runs above them from edge to
+edge. Device terminals rise to it on metal2, and the resistor heads come down to it on metal4.
+The nine resistors are snakes of the kit's generator in one block above the channel, and the
+four 16 um x 16 um MIM capacitors stand in a row on top, each above its own filter resistor.
+
+The PMOS mirror is one row of ten single-finger units, MPN MPR MPV MPR MPT MPR MPR MPV MPR MPN,
+with a dummy at each end and the cascodes in the same order in the row above. The MPR fingers are
+0.45 um wide and all others 0.5 um, and the narrower ones sit lower so that every gate contact
+lands on the one gate line. The fingers of one device share their middle node on a metal2 line
+between the two rows. The NMOS row holds the VBT mirror as dummy, MNCM, MNT, MNCM, dummy, and the
+lvt reference as dummy, MNR, MNR, dummy, with MNCMC and MNRC above their own fingers. Every dummy
+has all its terminals on its rail (VDD or VSS), so LVS drops it. Because Magic extracts a snake
+resistor 4.16 um shorter than the sum of its fingers and 0.13 um longer at each bend, the script
+sets the finger length from the schematic's L, and the extracted lengths agree with it to 0.02%.
+
+| port | layer | runs |
+|---|---|---|
+| IBIAS | metal3 track at y = 13.8 um | left edge to right edge |
+| BYPASS | metal3 track at y = 10.6 um | left edge to right edge |
+| VBP | metal3 track at y = 14.6 um | left edge to right edge |
+| VBPC | metal3 track at y = 19.4 um | left edge to right edge |
+| VBN | metal3 track at y = 21.0 um | left edge to right edge |
+| VBNC | metal3 track at y = 20.2 um | left edge to right edge |
+| VBT | metal3 track at y = 12.2 um | left edge to right edge |
+| VCM | metal3 track at y = 11.4 um | left edge to right edge |
+| VREG | metal3 track at y = 18.6 um | left edge to right edge |
+| VDD | metal3 track at y = 9.0 um | left edge to right edge |
+| VSS | metal3 track at y = 21.8 um | left edge to right edge |
+
+![iref_mirror layout](doc/plots/iref_mirror_layout.png)
+
+The column's benches simulate the four drawn cells as extracted (capacitance only), and the
+trim DAC, the comparator, the readout's delay and gate cells and the wires between the readout's
+cells as schematics with estimated wire loads. The extracted pixel tile carries its own stretch of
+the column line, so the column has no separate wire estimate.
 
 The first-cut schematics were laid out from device lists by short placement scripts that are not
 part of the project. The `.sch` files are the sources from here on and are edited in xschem.
@@ -92,20 +294,44 @@ benches are typed out by `benches/generate.py` into `benches/generated/`, and th
 ## Set-up and use
 
 The project needs the `signoff` command, which is installed on the machine with the SKY130 kit,
-ngspice, xschem and Icarus Verilog. Only a run whose last line is SIGNOFF PASS is signed off.
+ngspice, xschem, Icarus Verilog, Magic and KLayout. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ```
-make column      # the whole column at tt: calibration, reset pass and a 64-row frame, figures printed
+make column      # the whole column at tt: calibration, reset pass, a 64-row frame and four rows of the next
 make test        # netlists, logic, the Python packages of requirements.txt and the measurement tests
+make gds         # the drawn cells' GDS, from layout/*.tcl
+make plots       # a PNG of each drawn cell in doc/plots/
+make frame-mismatch  # the frame bench with ten mismatch samples at ss_hot and ff_hot, log in build/
+make crossings   # each block's shortest bench at the crossings of crossings/column.toml
+make noise-terms # the noise bench's terms by device and by budget line (CORNER=tt by default)
+make scene-change  # a row read while 16 overexposed rows go dark, at the four corners, log in build/
 ```
+
+`make frame-mismatch`, `make crossings` and `make scene-change` run outside CI on two cores
+(`JOBS=4` gives more), and their results are recorded in this file.
+
+The logic must hold `rst_n` low for at least 3 us after VDD and IBIAS are up. The bias filters
+charge through their bypass in that time, and the calibrate and frame benches release `rst_n`
+at 3 us.
 
 `.ci/run` installs the Python packages, runs `make test`, then `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`.
 
-`.ci/run` on a clean clone of commit 14b2b70 with an empty HOME took 24 minutes on 8 cores
-(1458 s, of which `signoff run` 1454 s; the three frame runs in parallel set the length). An
-earlier run of commit 9da0a14, while other simulations shared the cores, took 37 minutes. The plan
-aims at 30 minutes and the limit is 100.
+`.ci/run` runs the five configurations side by side. On a clean clone of commit 50cda7d with an
+empty HOME it took 80 minutes on 8 cores, with the frame on the default solver. The calibrate
+bench's 44 runs came first and the three frame runs at tt after them, so the frames set the
+length. The plan aims at 30 minutes and the limit is 100.
+
+The last CI run, on a clean clone of commit 0c8f841 with an empty HOME (2026-12-25), is
+incomplete. `make test` passed and the four cell configurations ended SIGNOFF PASS after about
+20 minutes. The column's frame had gone back to KLU, and its tt sample 1 stopped on a time step
+too small at 4.05 us; samples 2 and 3 were still running after 52 minutes when the run was
+stopped, 87 minutes after it began, to leave the session time to record it, so the column
+reached no verdict. Its calibrate, settle and dim runs had ended; the figures compared read as
+in the table above, except the dim row at ss_cold and ss_hot. The frame bench is on the default solver since (commit cbce6f1). A CI run of commit
+9e0e5a2 on a clean clone was started with too little session left for it to end: its four cell
+configurations ended SIGNOFF PASS within about 15 minutes, and it was stopped before the column
+ended. No CI run has yet ended on the default-solver frame.
 
 ## Documents
 
