@@ -278,7 +278,8 @@ Output excursion on the drawn cells
 
 - Failure: with the four drawn cells in the column, the settle bench prints 2.99 uA of excursion
   at tt and 4.41 uA at ff_hot (0.70 and 0.83 uA at the slow corners), against 1 uA
-  (``signoff sim`` of the settle bench at commit e2ed644, 2026-12-24). On the schematic it was
+  (``signoff sim`` of the settle bench, 2026-12-24, at an earlier session's commit that did not
+  land; the CI run of commit f917acc gives the same four figures). On the schematic it was
   0.19 uA at ss_hot.
 - Cause: a spike of under 1 ns when RSTMODE rises after the bright row. Its charge is about 2 fC,
   which 1 fF of coupling from a full-swing edge into S gives, and the next stage's node turns it
@@ -320,13 +321,13 @@ Dark spread over its row at ss_cold and ff_hot
 ----------------------------------------------
 
 - Failure: ``dark_spread`` spans -69.9 to 128.2 nA at ss_cold and -108.7 to 70.2 nA at ff_hot
-  (mean and 3 sigma of ten samples, CI run of commit 50cda7d), against 100 nA.
+  (mean and 3 sigma of ten samples, CI run of commit f917acc), against 100 nA.
 - Cause: the corners' systematic offsets after the threshold centring (+41 nA at ss_cold,
   -15 nA at ff_hot) add to a 3 sigma of 70 to 90 nA. The centring is a fixed current, so it
   cannot follow the corner-dependent gap between VCM and the read level.
 - Status: listed in ``signoff/pending``. The fix at its cause is a VCM that tracks the next
   stage's level; the pixel's share of the spread has not been measured apart.
-- Third attempt (2026-12-25, on a branch from commit 67d45c4, not kept): during calibration the
+- Third attempt (2026-12-25, on a branch of an earlier session's work, not kept): during calibration the
   comparator's VCM was taken from IOUT itself through a transmission gate at the subtractor's
   IOUT pin, and parked on the bias cell's diode replica otherwise, so that the search decides
   with S at the level that a dark read sees. Without mismatch the dark row read -1.9, 5.1, 14.5
@@ -342,7 +343,7 @@ Dark spread over its row at ss_cold and ff_hot
   need the other terms (pixel, comparator, DAC DNL) under 31 nA of sigma together. The three
   attempts moved the mean and left the sigma where it was. Cutting it needs the pixel's parts
   measured apart and a finer trim step, which is a redesign of the DAC and the search, and the
-  row stands missed with its best figure (CI run of commit 50cda7d) in ``signoff/pending``.
+  row stands missed with its best figure (CI run of commit f917acc) in ``signoff/pending``.
 
 Scene-change row clipped at ss_hot
 ----------------------------------
@@ -354,7 +355,7 @@ Scene-change row clipped at ss_hot
   output clips.
 - Fix: the strobe gives the row about 1 uA at tt and 0.34 uA at ss_hot. The error is the leak of
   the overexposed rows' MR on COL, so it adds to any row read, and a brighter row measures it as
-  well. Recorded at the four corners in the README (``make scene-change`` at commit 67d45c4).
+  well. Recorded at the four corners in the README (``make scene-change`` at commit f917acc).
   The bench now fails when the row reads below 100 nA with the scene kept, so a clipped row can
   no longer print an error figure.
 
@@ -362,15 +363,15 @@ Frame samples stopped on KLU
 ----------------------------
 
 - Failure: in the frame-mismatch run of 2026-12-25 (``signoff sim`` of the frame bench at ss_hot
-  with ten samples, commit 67d45c4), samples 3, 5, 9 and 10 stopped with ngspice's "timestep
+  with ten samples, at an earlier session's commit that did not land), samples 3, 5, 9 and 10 stopped with ngspice's "timestep
   too small": sample 9 at 3.40 us on the bias cell's node NSR, sample 10 at 6.80 us and sample
   5 at 7.10 us on BYPASS, and sample 3 at 13.95 us on VBP. Samples 1, 2, 4 and 7 ended
   normally; samples 6 and 8 were still running after 98 and 71 minutes when the run was
-  stopped. Sample 3 had finished at commit e2ed644. A copy of the deck without KLU ran samples
-  1 to 5 to the end and read the same worst dark rows within 0.4 nA where both ended. In the CI
-  run of commit 0c8f841 the frame's tt sample 1 stopped the same way, at 4.05 us on VBPC.
+  stopped. Sample 3 had finished at an earlier commit of that session. A copy of the deck without KLU ran samples
+  1 to 5 to the end and read the same worst dark rows within 0.4 nA where both ended. In that
+  session's CI run on KLU the frame's tt sample 1 stopped the same way, at 4.05 us on VBPC.
 - Cause: not found. The nodes named are bias lines and the bias bypass control, which should
   sit still at those times, as in the KLU stall at ff_hot.
 - Fix: the frame bench runs on ngspice's default solver at every corner, CI's tt runs and
-  ``make frame-mismatch`` alike. A tt run then takes about an hour rather than 35 minutes. No CI
-  run of that change has ended yet.
+  ``make frame-mismatch`` alike. In the CI run of commit f917acc its three tt runs ended
+  normally in 37 to 39 minutes each, side by side.

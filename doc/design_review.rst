@@ -56,7 +56,7 @@ sign-off run, and V1 to V5 from the review of the revised plan.
      - medium
      - None in the circuit. A static scene cancels through the reset, and the datasheet will
        state the error of a changing scene.
-     - ``make scene-change`` at commit 67d45c4 (2026-12-25): 27.8 to 61.5 nA for 16 rows over
+     - ``make scene-change`` at commit f917acc (2026-12-25): 27.8 to 61.5 nA for 16 rows over
        the four corners, at most 3.84 nA per saturated row (README, records outside CI)
    * - R7
      - The default gmin of 1e-12 S across the photodiode adds more dark signal than the bench's

@@ -27,12 +27,11 @@ then the row sequence (five 100 ns clocks a row, Iout valid 100 ns after row sel
 
 ## Results
 
-Figures from the CI run of commit 50cda7d (`.ci/run` on a clean clone with an empty HOME,
-2026-12-24), except the dim row, which is from the incomplete CI run of commit 0c8f841 (below,
-under set-up and use), where the dim bench reads at the corner's trimmed code. In that run the
-settling and excursion figures, the worst dark offsets and the dark_spread spans, which were
-compared, are the same as these to the printed digit. The column's benches simulate the four drawn cells as
-extracted and the trim DAC, the comparator and the readout's gates as schematics. Where a row
+Figures from the CI run of commit f917acc (`.ci/run` on a clean clone with an empty HOME,
+2026-12-25, 68 minutes on 8 cores). The column's benches simulate the four drawn cells as
+extracted and the trim DAC, the comparator and the readout's gates as schematics. Signoff's own
+table marks each row "on the schematic", and its note names those blocks as simulated with no
+layout extracted. Where a row
 has mismatch samples, the worst sample of the corner is given.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
@@ -46,7 +45,7 @@ has mismatch samples, the worst sample of the corner is given.
 | full_scale | at least 4.0 uA | 5.15 | 5.04 | 4.47 | 5.08 | met |
 | noise | at most 1000 uV rms | 605 | 550 | 579 | 655 | met |
 | power | at most 180 uW, tt | 74.2 | | | | met |
-| function_corners | at least 4.0 uA | 4.84 | 4.72 | 4.16 | 5.01 | met |
+| function_corners | at least 4.0 uA | 5.06 | 4.93 | 4.33 | 5.23 | met |
 | function_frame, 3 samples | at most 100 nA, tt | 54.2 | | | | met |
 | loop_stability | at least 60 deg | 68.4 | 73.1 | 73.1 | 65.5 | met |
 | noise_dark (project row) | at most 1000 uV rms | 298 | 287 | 368 | 322 | met |
@@ -58,19 +57,19 @@ has mismatch samples, the worst sample of the corner is given.
 | flow_setup_slack, flow_hold_slack, flow_violations | | | | | | flow not built yet |
 
 The dark_spread figures are the outer end of the mean plus or minus three sigma of the ten
-samples' dark rows, as signoff judges them. That run's verdict was SIGNOFF FAIL for the column,
-because dark_spread and the fault thin_compensation_cap failed outside `signoff/pending`; both
-are listed there now. The four drawn cells end SIGNOFF PASS. The transfer
+samples' dark rows, as signoff judges them. That run's verdict is SIGNOFF OPEN for the column:
+every row that fails is listed in `signoff/pending`. The four drawn cells end SIGNOFF PASS. The
+clean clone had no `../shared` beside it, so signoff marked its lock check not applicable;
+`signoff lock` in the work tree at the same commit printed LOCK PASS. The transfer
 bench's reset error at ss_cold, which shows that the reset reaches its level there (review V5),
-is 0.16 mV. The two missed project rows and their attempts are in `signoff/pending` and
+is 0.16 mV. The three missed project rows and their attempts are in `signoff/pending` and
 `doc/design_notes.rst`. Rows still missed, cells and runs not yet made and faults not yet planted
 are listed in `signoff/pending`, each with its reason.
 
 ### Drawn cells
 
 Each drawn cell has its own configuration, in which DRC (KLayout deck and Magic) and LVS pass and
-its one row is simulated on its extracted netlist at the four corners (CI run of commit 0c8f841,
-whose cell configurations ended).
+its one row is simulated on its extracted netlist at the four corners (CI run of commit f917acc).
 
 | cell | size | row | limit | extracted, worst to best | verdict |
 |---|---|---|---|---|---|
@@ -85,10 +84,11 @@ share their drawing primitives in `layout/common.tcl`.
 
 ### Records outside CI
 
-Crossings (`make crossings` at commit e2ed644, 2026-12-24, cut short after its calibrate and settle
-runs had their own samples started, and completed for transfer, trim, loop and noise by the same
-`signoff sim` call with `--samples 0`; the Makefile now passes `--samples 0`). Every block works at
-every crossing. The only row missed is the output excursion, as at the main corners.
+Crossings (`make crossings JOBS=3` at commit f917acc, 2026-12-25, 27 minutes, calibrate at the
+nominal sample only). Every block works at every crossing. The only specification row missed is
+the output excursion, as at the main corners, and the stretch settling row (which gates nothing)
+is missed at four of the five; for them `signoff sim` ends with exit 1 and `make crossings` with
+exit 2.
 
 | crossing | settling ns | excursion uA | dark row nA | full-scale read uA | full_scale uA | trim range nA | loop deg | noise uV |
 |---|---|---|---|---|---|---|---|---|
@@ -98,20 +98,22 @@ every crossing. The only row missed is the output excursion, as at the main corn
 | ff, 0 C, 1.98 V, passives low | 50.4 | 5.48 | 40.4 | 5.49 | 5.45 | 1029 | 64.3 | 705 |
 | ff, 70 C, 1.98 V, passives high | 67.7 | 3.93 | 6.8 | 5.36 | 4.99 | 1027 | 69.9 | 613 |
 
-At the first crossing the calibrate bench also ran seven mismatch samples before the run was
-stopped: their worst dark rows were 35.5 to 68.1 nA.
+In an earlier session's run, at a commit of its own that did not land, the calibrate bench at the
+first crossing also ran seven mismatch samples before the run was stopped: their worst dark rows
+were 35.5 to 68.1 nA. Its other figures were the same as the table's to the printed digit.
 
 Full scale with IBIAS 10% low: 4.28 uA at ss_hot (`signoff sim signoff/column.toml transfer
---corner ss_hot --samples 0 --at ibias=4.5u` at commit dfa1e26, 2026-12-25, with the drawn cells
+--corner ss_hot --samples 0 --at ibias=4.5u` at commit f917acc, 2026-12-25, with the drawn cells
 extracted), against the 4.0 uA that the plan asks. An earlier run with all cells as schematics,
 before they were drawn, gave 4.24 uA, against 4.44 uA at 5 uA in the same setting.
 
-Dark signal of one frame (dark bench, a dark row read 32 us after its reset, commit e2ed644): 11.6
+Dark signal of one frame (dark bench, a dark row read 32 us after its reset, `signoff sim
+signoff/column.toml dark --corner tt,ss_cold,ss_hot,ff_hot` at commit f917acc, 2026-12-25): 11.6
 nA at tt, 8.2 nA at ss_cold, 129.6 nA at ss_hot and 207.9 nA at ff_hot. At the hot corners it is
 the kit junction's reverse current, and it adds to the offset of every dark row that a frame
 reads.
 
-Scene change (`make scene-change` at commit 67d45c4, 2026-12-25, the studies configuration's
+Scene change (`make scene-change` at commit f917acc, 2026-12-25, the studies configuration's
 `scene` bench, untrimmed, drawn cells as in the column's configuration). Rows 3 to 18 carry 5 nA
 and sit below ground, so their MR draws from COL. Row 1 is read once with that scene kept and once
 with those rows darkened after row 1's reset; the difference is the error of a changing scene
@@ -317,21 +319,13 @@ at 3 us.
 `.ci/run` installs the Python packages, runs `make test`, then `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`.
 
-`.ci/run` runs the five configurations side by side. On a clean clone of commit 50cda7d with an
-empty HOME it took 80 minutes on 8 cores, with the frame on the default solver. The calibrate
-bench's 44 runs came first and the three frame runs at tt after them, so the frames set the
-length. The plan aims at 30 minutes and the limit is 100.
-
-The last CI run, on a clean clone of commit 0c8f841 with an empty HOME (2026-12-25), is
-incomplete. `make test` passed and the four cell configurations ended SIGNOFF PASS after about
-20 minutes. The column's frame had gone back to KLU, and its tt sample 1 stopped on a time step
-too small at 4.05 us; samples 2 and 3 were still running after 52 minutes when the run was
-stopped, 87 minutes after it began, to leave the session time to record it, so the column
-reached no verdict. Its calibrate, settle and dim runs had ended; the figures compared read as
-in the table above, except the dim row at ss_cold and ss_hot. The frame bench is on the default solver since (commit cbce6f1). A CI run of commit
-9e0e5a2 on a clean clone was started with too little session left for it to end: its four cell
-configurations ended SIGNOFF PASS within about 15 minutes, and it was stopped before the column
-ended. No CI run has yet ended on the default-solver frame.
+`.ci/run` runs the five configurations side by side. On a clean clone of commit f917acc with an
+empty HOME (2026-12-25) it took 68 minutes on 8 cores, of which `signoff run` took 4102 s: the
+four cell configurations ended SIGNOFF PASS within about 11 minutes, the column's calibrate
+bench's 44 runs came next, and its three frame runs at tt, on the default solver, set the length
+from about 29 to 68 minutes. For its last half hour the machine also ran five frame runs of `make
+frame-mismatch`'s corner ss_hot, eight ngspice threads in all. The plan aims at 30 minutes and
+the limit is 100.
 
 ## Documents
 
