@@ -327,17 +327,16 @@ Dark spread over its row at ss_cold and ff_hot
   cannot follow the corner-dependent gap between VCM and the read level.
 - Status: listed in ``signoff/pending``. The fix at its cause is a VCM that tracks the next
   stage's level; the pixel's share of the spread has not been measured apart.
-- Third attempt (2026-12-25, on a branch of an earlier session's work, not kept): during calibration the
-  comparator's VCM was taken from IOUT itself through a transmission gate at the subtractor's
-  IOUT pin, and parked on the bias cell's diode replica otherwise, so that the search decides
-  with S at the level that a dark read sees. Without mismatch the dark row read -1.9, 5.1, 14.5
-  and 64.5 nA at tt, ss_cold, ss_hot and ff_hot (34.5, 41, 14.5 and -14.6 nA with the replica),
-  so the corners spread further, by 66 nA: the replica's gap had been cancelling part of a
-  corner drift of the comparator's own threshold at ff_hot. With ten samples (``signoff sim`` of
-  the calibrate bench at ss_cold and ff_hot, runs in a work folder outside the project) the
-  dark row spans -110.1 to 95.2 nA at ss_cold (mean -7.4 nA, sigma 34.2 nA) and -26.5 to
-  118.9 nA at ff_hot (mean 46.2 nA, sigma 24.2 nA). Missed at both corners, so the change was
-  not kept.
+- Third attempt (2026-12-25, on a branch of an earlier session's work, not kept): during
+  calibration the comparator's VCM was taken from IOUT itself through a transmission gate at the
+  subtractor's IOUT pin, and parked on the bias cell's diode replica otherwise, so that the search
+  decides with S at the level that a dark read sees. Without mismatch the dark row read -1.9, 5.1,
+  14.5 and 64.5 nA at tt, ss_cold, ss_hot and ff_hot (34.5, 41, 14.5 and -14.6 nA with the
+  replica), so the corners spread further, by 66 nA: the replica's gap had been cancelling part of
+  a corner drift of the comparator's own threshold at ff_hot. With ten samples (``signoff sim`` of
+  the calibrate bench at ss_cold and ff_hot, runs in a work folder outside the project) the dark
+  row spans -110.1 to 95.2 nA at ss_cold (mean -7.4 nA, sigma 34.2 nA) and -26.5 to 118.9 nA at
+  ff_hot (mean 46.2 nA, sigma 24.2 nA). Missed at both corners, so the change was not kept.
 - Analysis: the sigma of 24 to 34 nA, not the mean, sets the row. The DAC step is about 33 nA,
   so the quantisation alone gives 9.7 nA of sigma, and a zero mean at every corner would still
   need the other terms (pixel, comparator, DAC DNL) under 31 nA of sigma together. The three
@@ -363,15 +362,17 @@ Frame samples stopped on KLU
 ----------------------------
 
 - Failure: in the frame-mismatch run of 2026-12-25 (``signoff sim`` of the frame bench at ss_hot
-  with ten samples, at an earlier session's commit that did not land), samples 3, 5, 9 and 10 stopped with ngspice's "timestep
-  too small": sample 9 at 3.40 us on the bias cell's node NSR, sample 10 at 6.80 us and sample
-  5 at 7.10 us on BYPASS, and sample 3 at 13.95 us on VBP. Samples 1, 2, 4 and 7 ended
-  normally; samples 6 and 8 were still running after 98 and 71 minutes when the run was
-  stopped. Sample 3 had finished at an earlier commit of that session. A copy of the deck without KLU ran samples
-  1 to 5 to the end and read the same worst dark rows within 0.4 nA where both ended. In that
-  session's CI run on KLU the frame's tt sample 1 stopped the same way, at 4.05 us on VBPC.
+  with ten samples, at an earlier session's commit that did not land), samples 3, 5, 9 and 10
+  stopped with ngspice's "timestep too small": sample 9 at 3.40 us on the bias cell's node NSR,
+  sample 10 at 6.80 us and sample 5 at 7.10 us on BYPASS, and sample 3 at 13.95 us on VBP.
+  Samples 1, 2, 4 and 7 ended normally; samples 6 and 8 were still running after 98 and 71
+  minutes when the run was stopped. Sample 3 had finished at an earlier commit of that session.
+  A copy of the deck without KLU ran samples 1 to 5 to the end and read the same worst dark
+  rows within 0.4 nA where both ended. In that session's CI run on KLU the frame's tt sample 1
+  stopped the same way, at 4.05 us on VBPC.
 - Cause: not found. The nodes named are bias lines and the bias bypass control, which should
   sit still at those times, as in the KLU stall at ff_hot.
 - Fix: the frame bench runs on ngspice's default solver at every corner, CI's tt runs and
   ``make frame-mismatch`` alike. In the CI run of commit f917acc its three tt runs ended
-  normally in 37 to 39 minutes each, side by side.
+  normally in 37 to 39 minutes each, side by side. The twenty samples of ``make frame-mismatch``
+  at ss_hot and ff_hot all ended on it at the same commit (README, frame over mismatch).

@@ -131,34 +131,39 @@ change row clipped at ss_hot); the error is the leak on COL and adds to any row 
 Each is within the plan's bound of one photocurrent, 5 nA, per saturated row (80 nA for 16
 rows). The datasheet, not written yet, is to state it.
 
-Frame over mismatch (2026-12-25, circuit of commit 67d45c4): the frame bench with ten mismatch
-samples, from three `signoff sim` calls side by side: ss_hot on KLU, and ss_hot and ff_hot on a
-copy of the deck without KLU, as the frame bench itself now runs at every corner. They were
-stopped after about 2 h 40 min to free the cores for CI, so not all samples ran. Four of the
-eight KLU samples at ss_hot that ended stopped on a time step too small (design notes, frame
-samples stopped on KLU); its samples 1, 2 and 4 read within 0.4 nA of the
-runs without KLU, and its sample 7, which only KLU reached, is given below. Figures in nA
-except full scale.
+Frame over mismatch (`make frame-mismatch`'s `signoff sim` call run per corner, `signoff sim
+signoff/column.toml frame --corner ss_hot --samples 10 -j 5` and the same at ff_hot, at commit
+f917acc, 2026-12-25; the default solver, the seeds of the make target; 111 and 130 minutes side
+by side with other runs). All twenty samples ended. Figures in nA except full scale.
 
-| corner, sample (default solver unless marked) | worst dark row | mean of dark rows | full-scale rows, least (uA) | dark rows after a bright read, worst |
+| corner, sample | worst dark row | mean of dark rows | full-scale rows, least (uA) | dark rows after a bright read, worst |
 |---|---|---|---|---|
 | ss_hot 1 | 166.6 | 131.5 | 4.27 | 166.6 |
 | ss_hot 2 | 123.7 | 85.1 | 4.30 | 123.7 |
 | ss_hot 3 | 124.7 | 95.0 | 4.11 | 124.7 |
 | ss_hot 4 | 157.8 | 111.0 | 4.31 | 153.2 |
 | ss_hot 5 | 131.8 | 92.9 | 4.22 | 121.3 |
-| ss_hot 7 (KLU) | 137.1 | 109.6 | 4.34 | 137.1 |
+| ss_hot 6 | 144.6 | 110.7 | 4.18 | 144.6 |
+| ss_hot 7 | 136.9 | 109.4 | 4.34 | 136.9 |
+| ss_hot 8 | 118.7 | 90.6 | 4.18 | 118.7 |
+| ss_hot 9 | 110.9 | 66.8 | 4.25 | 110.9 |
+| ss_hot 10 | 131.9 | 98.5 | 4.20 | 131.9 |
 | ff_hot 1 | 206.9 | 149.2 | 5.16 | 206.9 |
 | ff_hot 2 | 165.9 | 117.5 | 5.25 | 165.9 |
 | ff_hot 3 | 158.0 | 113.9 | 4.95 | 154.0 |
 | ff_hot 4 | 177.9 | 126.8 | 5.22 | 171.1 |
 | ff_hot 5 | 201.9 | 152.4 | 5.16 | 195.5 |
-| ff_hot 6 | 132.0 | 91.7 | 5.03 | 132.0 |
+| ff_hot 6 | 131.9 | 91.7 | 5.03 | 131.9 |
+| ff_hot 7 | 170.3 | 130.0 | 5.27 | 170.3 |
+| ff_hot 8 | 188.1 | 135.2 | 5.13 | 174.5 |
+| ff_hot 9 | 142.8 | 93.9 | 5.18 | 142.8 |
+| ff_hot 10 | 169.2 | 111.8 | 5.09 | 169.2 |
 
 The worst dark row is 166.6 nA at ss_hot and 206.9 nA at ff_hot, both in sample 1. Most of it is
 the frame's dark signal (129.6 and 207.9 nA in the dark bench above), which the specification's
-frame row judges at tt only. Samples 6, 8, 9 and 10 at ss_hot and 7 to 10 at ff_hot are not run
-without KLU, and are listed in `signoff/pending`.
+frame row judges at tt only. The least full-scale row is 4.11 uA at ss_hot (sample 3). An earlier
+session's run, at a commit of its own that did not land, had ended twelve of these samples (one
+of them on KLU); their worst dark rows read the same to within 0.2 nA.
 
 ## Blocks
 
