@@ -332,6 +332,13 @@ from about 29 to 68 minutes. For its last half hour the machine also ran five fr
 frame-mismatch`'s corner ss_hot, eight ngspice threads in all. The plan aims at 30 minutes and
 the limit is 100.
 
+A second run, of commit 9426b9e (which changes only this file, the notes and the pending
+reasons), on a clean clone beside `../shared` with an empty HOME, exited 0 with the same
+verdicts, the lock check passing in all five configurations and every figure of the five the same
+as the first run's. It took 111 minutes (`signoff run` 6666 s), over the limit of 100, because
+for its first hour the machine also ran five `make frame-mismatch` frames at ff_hot, with
+a load average of up to 24 on 8 cores; it gives no figure for an unloaded machine.
+
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plan before any circuit was built, with their
