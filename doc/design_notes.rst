@@ -376,3 +376,17 @@ Frame samples stopped on KLU
   ``make frame-mismatch`` alike. In the CI run of commit f917acc its three tt runs ended
   normally in 37 to 39 minutes each, side by side. The twenty samples of ``make frame-mismatch``
   at ss_hot and ff_hot all ended on it at the same commit (README, frame over mismatch).
+
+Frame dark rows over 100 nA at the hot corners
+----------------------------------------------
+
+- Failure: in ``make frame-mismatch`` (commit f917acc, 2026-12-25) every sample's worst dark row
+  is over 100 nA at ss_hot (110.9 to 166.6 nA) and ff_hot (131.9 to 206.9 nA). The
+  specification's frame row, 100 nA, judges tt only, where CI's three samples read 26.9 to
+  54.2 nA, so no row fails; the figure is kept here because a user reading a frame at 70 C sees it.
+- Cause: the photodiode junction's reverse current over the 32 us frame. The dark bench at the
+  same commit gives 129.6 nA at ss_hot and 207.9 nA at ff_hot of dark signal for one frame,
+  against 11.6 nA at tt; the offset left after calibration (dark_offset, at most 69.6 nA over
+  ten samples) adds to it.
+- Status: not fixed. It is a property of the kit's diode at temperature, not of the readout; the
+  model and the datasheet (issue 7) are to state the dark signal per frame at each corner.

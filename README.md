@@ -37,7 +37,7 @@ has mismatch samples, the worst sample of the corner is given.
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
 | settling, dark to full scale | at most 100 ns | 54.9 | 59.1 | 64.8 | 57.3 | met |
-| settling, stretch | at most 50 ns | 54.9 | 59.1 | 64.8 | 57.3 | missed (stretch, gates nothing) |
+| settling, stretch | at most 50 ns | 54.9 | 59.1 | 64.8 | 57.3 | missed (stretch, gates nothing), pending |
 | cal_clocks | at most 20 clocks | 18 | 18 | 18 | 18 | met |
 | dark_offset, 10 samples | at most 100 nA | 45.1 | 59.4 | 50.3 | 69.6 | met |
 | offset_before_trim | printed, nA | -1.7 | -263.8 | -351.9 | 17.6 | printed |
