@@ -8,7 +8,7 @@ PYTHON ?= python3
 JOBS ?= 2
 CROSSINGS := ss_0c_1v62_rc_low,ff_70c_1v62_rc_low,ff_0c_1v98_rc_low,ff_70c_1v98_rc_high,ss_70c_1v62_rc_low
 
-.PHONY: all netlists gds plots column test clean frame-mismatch crossings noise-terms scene-change
+.PHONY: all netlists gds plots column test clean frame-mismatch crossings noise-terms scene-change logic flow model-records datasheet-plots
 
 all: netlists gds spice/pixel_column.spice build/rtl/column_ctrl.vvp build/rtl/row_decoder.vvp build/rtl/control.vvp build/rtl/control4.vvp benches/fixtures/control.spice benches/fixtures/control4.spice benches/generated/column_dut.spice
 
@@ -110,3 +110,26 @@ scene-change: all
 	signoff sim studies/column.toml scene --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) \
 	  --out build/scene-change > build/scene-change.log 2>&1; \
 	  status=$$?; cat build/scene-change.log; exit $$status
+
+# LOGIC AND FLOW
+logic:
+	$(PYTHON) -m verif.logic
+
+flow:
+	$(PYTHON) flow/run_flow.py
+
+# MODEL
+# the model bench at every corner, then the model's records from its parameters
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot
+model-records: all
+	@mkdir -p build
+	signoff sim signoff/column.toml model --corner $(MODEL_CORNERS) -j $(JOBS) \
+	  --out build/model-records > build/model-records.log 2>&1; \
+	  status=$$?; cat build/model-records.log; test $$status -eq 0
+	$(PYTHON) -m column_readout.model build/model-records/spec/model/*/model_parameters.json
+
+# DATASHEET
+# plots from the spec folder of a signoff run of signoff/column.toml
+SPEC ?= build/signoff/column/spec
+datasheet-plots: build/requirements.stamp
+	$(PYTHON) doc/plot_datasheet.py $(SPEC)

@@ -69,6 +69,11 @@ noise v(IOUT) vin dec 20 1k 20meg
 let vn_dark_uv = inoise_total * 1e6
 print vn_dark_uv
 set dark_value = "$&vn_dark_uv"
+* the spectrum is in the plot before the integrated one
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise_dark.dat inoise_spectrum
 
 * full scale
 alter vin dc = $full_gate
@@ -86,5 +91,7 @@ print vn_fs_uv
 let vn_dark = $dark_value
 let vn_gate_uv = (vn_fs_uv + vn_dark + abs(vn_fs_uv - vn_dark)) / 2
 print vn_gate_uv
+setplot previous
+wrdata noise_full.dat inoise_spectrum
 .endc
 .end

@@ -62,5 +62,8 @@ let iout_dark_na = iout_dark * 1e9
 let injection_mv = (pd_settled - pd_held) * 1000
 let reset_error_mv = abs(pd_again - pd_settled) * 1000
 print iout_fs_ua iout_mid_ua iout_dark_na injection_mv reset_error_mv
+set wr_singlescale
+set wr_vecnames
+wrdata transfer.dat i(vmeas) v(PD0)
 .endc
 .end

@@ -388,5 +388,56 @@ Frame dark rows over 100 nA at the hot corners
   same commit gives 129.6 nA at ss_hot and 207.9 nA at ff_hot of dark signal for one frame,
   against 11.6 nA at tt; the offset left after calibration (dark_offset, at most 69.6 nA over
   ten samples) adds to it.
-- Status: not fixed. It is a property of the kit's diode at temperature, not of the readout; the
-  model and the datasheet (issue 7) are to state the dark signal per frame at each corner.
+- Status: not fixed. It is a property of the kit's diode at temperature, not of the readout. The
+  datasheet states the dark signal of a frame at each corner apart from the offset.
+
+Pixel spread taken between runs
+-------------------------------
+
+- Failure: the model bench's first pixel deck ran one pixel a run with ten seeds and gave a
+  pixel-to-pixel sigma of 106 to 118 nA at tt, while the column's rows 0 and 1 differed by 1 to
+  16 nA in four mismatch samples of one column deck (hand runs, 2026-12-25).
+- Cause: the kit's models draw part of their mismatch once a run, so every device of a run moves
+  alike. Two pixels in one run at the same seeds differed by 1 to 15 nA while both moved by up to
+  170 nA from seed to seed. Calibration removes that common part with the column's offset.
+- Fix: the model bench puts 32 pixels in one run and takes the spread between them (6.6 nA at tt).
+  The comparator and DAC terms still come from one readout a run over five seeds, so they hold
+  the per-run part as well and are an upper bound of the spread between columns.
+
+Photodiode drained by gmin in the model bench
+---------------------------------------------
+
+- Failure: the model bench's dark deck gave a dark current of 1989 fA at tt, where the dark bench
+  reads a few nA of output over a frame.
+- Cause: the deck had ngspice's default gmin, 1e-12 S, across every junction of the floating
+  photodiode node, which discharged it by about 2 pA. The same default had also lowered the node
+  held through 1 Tohm for the capacitance run, which then read 32.9 fF instead of 29.3 fF.
+- Fix: the model's pixel decks set gmin to 1e-15 S, as the column benches do. The dark current at
+  tt is then 62 fA, almost all of it the kit junction's reverse current.
+
+Start-up reset longer than the plan
+-----------------------------------
+
+- Failure: the logic bench, held to the plan's start-up timing, found that row 0's RST falls 350 ns
+  and RSTMODE 400 ns after the first clock, so the first clock in read is clock 5, not clock 3,
+  and ``done`` rises at clock 18, not 16.
+- Cause: ``column_ctrl`` ends row 0's start-up reset as it ends a frame row's, with RST falling
+  slowly in the low half of clock 4 while RSTMODE holds the diode loop to its end (review finding
+  R3), after the two clocks that reset every row.
+- Status: kept, since the search still ends by clock 20 (cal_clocks 18 at every corner). The bench
+  prints both as plan departures, apart from its failures, and they stand in ``signoff/pending``
+  as a listed miss.
+
+Flow traps
+----------
+
+- Failure: the stock flow's synthesis stopped at ``column_ctrl.sv`` line 79 (a ternary after
+  ``return``). Later, the first SDC gave the outputs a ``-min`` delay without ``-add_delay``, which
+  silently dropped the falling-edge ``-max`` delays, and a clean route left an empty DRC report
+  that looked like a truncated one.
+- Cause: Yosys's built-in Verilog reader, the SDC's replace semantics, and the router writing an
+  empty report when it finds nothing.
+- Fix: the flow reads the RTL through slang, every output delay after the first has
+  ``-add_delay``, and the flow script holds the report's count against the router's own
+  ``detailedroute__route__drc_errors`` metric and fails on a mismatch.
+

@@ -1,0 +1,53 @@
+Model parameters: the column's reset level, read level, offset before trim and DAC step
+
+.include ../../spice/column.spice
+.include ../fixtures/photodiode.spice
+.include ../fixtures/row_driver.spice
+.include ../generated/column_dut.spice
+.include ../generated/photodiodes.spice
+.include ../generated/idle_rows.spice
+.include ../common.spice
+
+* Photodiodes integrate here, so gmin must not drain them.
+.option gmin=1e-15
+.option klu
+
+* CONTROLS
+* Code 0, then -32 and +31, as in the trim bench.
+vcal cal_in 0 0
+vd5 d5_in 0 pwl(0 0 1000n 0 1002n {vdd} 1500n {vdd} 1502n 0)
+vd4 d4_in 0 pwl(0 0 1500n 0 1502n {vdd})
+vd3 d3_in 0 pwl(0 0 1500n 0 1502n {vdd})
+vd2 d2_in 0 pwl(0 0 1500n 0 1502n {vdd})
+vd1 d1_in 0 pwl(0 0 1500n 0 1502n {vdd})
+vd0 d0_in 0 pwl(0 0 1500n 0 1502n {vdd})
+
+* ROW SEQUENCE
+vsel0 sel_in0 0 pwl(0 0 103n 0 105n {vdd} 2100n {vdd} 2102n 0)
+vrst0 rst_in0 0 pwl(0 0 250n 0 252n {vdd} 450n {vdd} 475n 0)
+vrstmode rstmode_in 0 pwl(0 0 250n 0 252n {vdd} 500n {vdd} 502n 0)
+vsel1 sel_in1 0 0
+vsel2 sel_in2 0 0
+vrst1 rst_in1 0 0
+vrst2 rst_in2 0 0
+
+* NEXT STAGE
+* Held at the diode's own voltage, so an offset of either sign is read.
+vhold IOUT_HOLD 0 {vdd - 0.8}
+vmeas IOUT_HOLD IOUT 0
+
+.control
+set num_threads=1
+save i(vmeas) v(PD0) v(xcol.COL)
+tran 1n 2000n
+meas tran pd_reset find v(PD0) at=445n
+meas tran pd_held find v(PD0) at=950n
+meas tran col_read find v(xcol.COL) at=950n
+meas tran iout_zero find i(vmeas) at=950n
+meas tran iout_low find i(vmeas) at=1450n
+meas tran iout_high find i(vmeas) at=1950n
+let offset_na = iout_zero * 1e9
+let lsb_na = (iout_low - iout_high) / 63 * 1e9
+print pd_reset pd_held col_read offset_na lsb_na
+.endc
+.end

@@ -1,0 +1,28 @@
+Model parameters: the comparator's threshold and the DAC's steps, referred to the current at S
+
+.include ../../spice/readout.spice
+
+* SUPPLY AND BIAS
+vdd VDD 0 {vdd}
+ibias IBIAS 0 5u
+vbypass BYPASS 0 0
+vrstmode RSTMODE 0 0
+
+* PIXEL
+* A dark pixel's current drawn from COL. With stepping, it rises by 200 nA from 0.5 to 1 us, the
+* second slot of 500 ns. Without, it ramps slowly from i_start from 1 us, through the comparator's
+* threshold.
+.param stepping=1 i_pixel=6u i_start=6u ramp=2n
+bpixel COL PIXEL I = {stepping} ? {i_pixel} + 200e-9 * min(max((time - 0.5e-6) / 10e-9, 0), 1) * min(max((1e-6 - time) / 10e-9, 0), 1)
++ : {i_start} + {ramp} * max(time - 1e-6, 0) / 100e-9
+vpixel PIXEL 0 0
+
+* CLOCK AND CALIBRATION
+vck CK 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+vcal CAL 0 {(1 - stepping) * vdd}
+
+* NEXT STAGE
+vhold IOUT_HOLD 0 {vdd - 0.8}
+vmeas IOUT_HOLD IOUT 0
+
+xreadout IBIAS BYPASS COL IOUT CK CAL RSTMODE D5 D4 D3 D2 D1 D0 DOUT VDD 0 readout

@@ -179,6 +179,9 @@ of them on KLU); their worst dark rows read the same to within 0.2 nA.
 | pixel_column | SPICE typed out by `spice/pixel_column.py` | `spice/pixel_column.spice` |
 | column | hand-written SPICE | `spice/column.spice` |
 | column_ctrl | SystemVerilog | `rtl/column_ctrl.sv` |
+| logic testbench and reset test | SystemVerilog, run by Python | `verif/` |
+| flow of column_ctrl | OpenROAD-flow-scripts configuration and script | `flow/` |
+| model and its bench | Python and ngspice decks | `column_readout/model.py`, `column_readout/model_bench.py`, `benches/model/` |
 
 ## Layout
 
@@ -298,10 +301,55 @@ and the logic wrapper for ngspice's d_cosim) are in `benches/fixtures/`. The reg
 benches are typed out by `benches/generate.py` into `benches/generated/`, and the logic fixtures by
 `benches/fixtures/control.py`.
 
+## Model
+
+`column_readout/model.py` is a model of one calibrated column. Its gain is the specification's
+equation, Iout = sqrt(2K'(W/L)Iref) dV - (K'W/2L) dV^2, with K'(W/L) and Iref taken from MT in read
+at its held reset level. The calibrated offset is what the nearest trim code leaves of the
+column's offset at code 0. Column FPN after calibration adds the quantisation (LSB/sqrt 12), the
+comparator's threshold spread, the trim step's error at the found code and row 0's pixel spread in
+quadrature. Reset noise is kT/C on the photodiode node, and the shot noise of the photo and dark
+charge and the dark current (doubling every 8 C from the corner's figure) complete it.
+
+The model bench (`python3 -m column_readout.model_bench`, bench `model` in `signoff/column.toml`)
+gives the model its parameters at each corner from block runs through signoff's header and
+netlist, with the drawn cells extracted:
+
+| deck | blocks | parameters |
+|---|---|---|
+| `benches/model/column_dark.sp` | the column | reset and read levels, offset at code 0, trim step |
+| `benches/model/pixel_iv.sp` | pixel | reset current, MT's current against gate voltage, K'(W/L) by a square-law fit over the 250 mV swing |
+| `benches/model/pixel_dark.sp` | pixel | photodiode node capacitance at 1 MHz, dark discharge over 32 us |
+| `benches/model/pixel_reset.sp` | 32 pixels in one mismatch run | pixel spread of the reset-to-read error |
+| `benches/model/readout_offsets.sp` | the readout, 5 mismatch seeds | comparator threshold and trim step error at S |
+
+The transistors' figure comes from `benches/transfer.sp`, run by the model bench at the code that
+the model finds, and `model_agreement` holds the model's Iout at a 125 mV swing within 3% of it.
+`make model-records` runs the model bench at the four corners and prints the model's records
+(transfer and linearity, noise against signal, dark signal from 0 to 70 C, FPN against the trim
+step) from the parameter files that it leaves.
+
+## Logic and flow
+
+`verif/logic_tb.sv` is a self-checking testbench of `column_ctrl` with the imager's row decoder
+and a behavioural column (`verif/column_model.sv`) that answers the comparator from a column
+offset and the trial code. It sweeps 330 offsets, both ends of the trim range and beyond, and
+offsets on either side of every decision threshold, and checks that the search holds the right
+code by clock 20. It checks that the reset pass resets all 64 rows, times one whole frame through
+the decoder (SEL, sample, RST, RSTMODE and the non-overlap), and tries comparator answers that
+arrive just before and just after the deciding edge. `verif/reset_tb.sv` checks every output for
+unknowns after reset, from power-up and mid-run. `python3 -m verif.logic` (bench `logic`) runs
+both in Icarus and prints `failures` and `reset_unknowns`.
+
+`flow/run_flow.py` (bench `flow`) puts `column_ctrl` through the stock OpenROAD flow on
+sky130hd with `flow/config.mk` and `flow/column_ctrl.sdc`, repairing at the slow and fast
+Liberty corners. It then times the routed block at each corner alone with its parasitics and a 5%
+derate, and prints the worst setup and hold slack and the route's DRC count.
+
 ## Set-up and use
 
 The project needs the `signoff` command, which is installed on the machine with the SKY130 kit,
-ngspice, xschem, Icarus Verilog, Magic and KLayout. Only a run whose last line is SIGNOFF PASS is signed off.
+ngspice, xschem, Icarus Verilog, Magic, KLayout and OpenROAD-flow-scripts. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ```
 make column      # the whole column at tt: calibration, reset pass, a 64-row frame and four rows of the next
@@ -312,9 +360,12 @@ make frame-mismatch  # the frame bench with ten mismatch samples at ss_hot and f
 make crossings   # each block's shortest bench at the crossings of crossings/column.toml
 make noise-terms # the noise bench's terms by device and by budget line (CORNER=tt by default)
 make scene-change  # a row read while 16 overexposed rows go dark, at the four corners, log in build/
+make logic       # the logic bench and the reset test in Icarus
+make flow        # column_ctrl through the stock OpenROAD flow, in build/flow-work
+make model-records  # the model bench at the four corners, then the model's records
 ```
 
-`make frame-mismatch`, `make crossings` and `make scene-change` run outside CI on two cores
+`make frame-mismatch`, `make crossings`, `make scene-change` and `make model-records` run outside CI on two cores
 (`JOBS=4` gives more), and their results are recorded in this file.
 
 The logic must hold `rst_n` low for at least 3 us after VDD and IBIAS are up. The bias filters
@@ -343,6 +394,8 @@ a load average of up to 24 on 8 cores; it gives no figure for an unloaded machin
 
 - `doc/design_review.rst`: the faults found in the plan before any circuit was built, with their
   fixes and the runs that cover them.
+- `doc/datasheet.rst`: the datasheet, with its plots made by `doc/plot_datasheet.py` from a
+  signoff run's spec folder (`make datasheet-plots`).
 - `doc/design_notes.rst`: every design failure met so far, with its cause and fix.
 - References, cited by title: *Capture and readout circuits for a CMOS image sensor pixel with
   current-mode output* (master's dissertation, in Portuguese), section 5.2.3 for the photodiode
