@@ -208,20 +208,21 @@ def readout_control(codes, i_pixel, window, rate):
     return lines
 
 
-RAMP_CLOCKS = 60
+RAMP_CLOCKS = 80
 
 
-def readout_offsets(header, netlist, folder, i_pixel, code, seed, below=160e-9):
+def readout_offsets(header, netlist, folder, i_pixel, code, seed, below=200e-9):
     """One sample's comparator threshold and DAC steps, both as currents at S.
 
     The slots map the pixel current to the current at S and give the DAC's mean step and its step
-    at the found code. The ramp then rises by 3 nA a clock from 160 nA below the zero of S, and the clock
+    at the found code. The ramp then rises by 4 nA a clock over 80 clocks from 200 nA below the zero of
+    S, since the threshold lay from 36 nA below to 74 nA above it in the runs at the corners, and the clock
     at which the comparator's decision changes gives its threshold.
     """
     centre = min(max(code, -31), 30)
     codes = [0, 0, -32, 31, centre - 1, centre, centre + 1]
     name = f"readout_seed{seed}"
-    rate = 3e-9
+    rate = 4e-9
     control = readout_control(codes, i_pixel, below, rate)
     text = deck("readout_offsets", mismatch_header(header, folder, seed), netlist, {"i_pixel": i_pixel},
                 control, code_sources(codes))
