@@ -129,7 +129,8 @@ model-records: all
 	$(PYTHON) -m column_readout.model build/model-records/spec/model/*/model_parameters.json
 
 # DATASHEET
-# plots from the spec folder of a signoff run of signoff/column.toml
+# plots from the spec folder of a signoff run of signoff/column.toml, and MODEL for another run's
+# model bench folder (build/model-records/spec/model)
 SPEC ?= build/signoff/column/spec
 datasheet-plots: build/requirements.stamp
-	$(PYTHON) doc/plot_datasheet.py $(SPEC)
+	$(PYTHON) doc/plot_datasheet.py $(SPEC) $(if $(MODEL),--model $(MODEL))

@@ -441,3 +441,17 @@ Flow traps
   ``-add_delay``, and the flow script holds the report's count against the router's own
   ``detailedroute__route__drc_errors`` metric and fails on a mismatch.
 
+Comparator ramp too narrow at ff_hot
+------------------------------------
+
+- Failure: in the CI run of commit c7985f5 the model bench stopped at ff_hot with "the decision
+  never changes over the sweep". Seed 3's ramp, from 160 nA below the zero of S to 20 nA above
+  it, left the comparator's decision at 0 throughout.
+- Cause: the threshold is taken against the current at S with IOUT held at VDD - 0.8 V, while the
+  comparator sees S near VCM, and that difference moves with the corner. At tt the threshold sat
+  74 nA above the zero, and at ff_hot seed 3 it sat 36 nA below (a hand run of that seed on the
+  CI run's netlists). An earlier ramp of 100 clocks had passed at ff_hot, and it was cut to 60
+  clocks to save time without a run at every corner.
+- Fix: the ramp spans 200 nA below to 120 nA above the zero at 4 nA a clock (commit 86758d9), and
+  ``make model-records`` then ended at all four corners.
+

@@ -2,7 +2,6 @@
 """Datasheet plots from a signoff run's spec folder (build/signoff/column/spec after `signoff run`)."""
 
 import argparse
-import csv
 import re
 import sys
 from pathlib import Path
@@ -37,13 +36,14 @@ def save(fig, name):
 def transfer(spec):
     fig, axes = figure()
     for corner in CORNERS:
-        folder = spec / "model" / corner
+        folder = spec / corner
         data = waveform.read(folder / "transfer.dat", ["i(vmeas)", "v(pd0)"])
         times = next(iter(data.values()))
         held = model.value_at(times, data["v(pd0)"], 1395e-9)
         swings, currents = [], []
+        # the 5 nA discharge of the transfer bench runs from 1.4 to 5.4 us
         for time, gate, current in zip(times, data["v(pd0)"], data["i(vmeas)"]):
-            if time >= 1400e-9 and held - gate <= 0.3:
+            if 1400e-9 <= time <= 5400e-9 and held - gate <= 0.3:
                 swings.append((held - gate) * 1e3)
                 currents.append(current * 1e6)
         parameters = model.load(folder / "model_parameters.json")
@@ -94,15 +94,15 @@ def noise(spec):
 # DARK OFFSET OVER SAMPLES
 def dark_offset(spec):
     values = {corner: [] for corner in CORNERS}
-    with open(spec / "values.csv", newline="") as table:
-        for row in csv.DictReader(table):
-            if row["row"] != "dark_spread":
-                continue
-            match = re.fullmatch(r"(\w+?)[ _]sample[ _](\d+)", row["where"].strip())
-            if match and match.group(1) in values:
-                values[match.group(1)].append(float(row["value"]))
-    if not all(values.values()):
-        raise SystemExit("error: values.csv: no dark_spread samples at " + ", ".join(c for c, v in values.items() if not v))
+    for corner in CORNERS:
+        for folder in sorted((spec / "calibrate").glob(f"{corner}_sample_*")):
+            found = re.findall(r"^dark_row_na = (\S+)$", (folder / "post.log").read_text(), re.MULTILINE)
+            if len(found) != 1:
+                raise SystemExit(f"error: {folder / 'post.log'}: no single dark_row_na")
+            values[corner].append(float(found[0]))
+    missing = [corner for corner, found in values.items() if not found]
+    if missing:
+        raise SystemExit(f"error: {spec / 'calibrate'}: no mismatch samples at {', '.join(missing)}")
     fig, axes = figure()
     for index, corner in enumerate(CORNERS):
         axes.plot([index] * len(values[corner]), values[corner], "o", markersize=3)
@@ -117,10 +117,11 @@ def dark_offset(spec):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("spec", type=Path, help="the spec folder of a signoff run of signoff/column.toml")
+    parser.add_argument("--model", type=Path, help="the model bench's folder, if not the spec folder's model")
     arguments = parser.parse_args(argv)
     OUT.mkdir(exist_ok=True)
     try:
-        transfer(arguments.spec)
+        transfer(arguments.model or arguments.spec / "model")
         settling(arguments.spec)
         noise(arguments.spec)
         dark_offset(arguments.spec)

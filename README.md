@@ -27,12 +27,15 @@ then the row sequence (five 100 ns clocks a row, Iout valid 100 ns after row sel
 
 ## Results
 
-Figures from the CI run of commit f917acc (`.ci/run` on a clean clone with an empty HOME,
-2026-12-25, 68 minutes on 8 cores). The column's benches simulate the four drawn cells as
-extracted and the trim DAC, the comparator and the readout's gates as schematics. Signoff's own
-table marks each row "on the schematic", and its note names those blocks as simulated with no
-layout extracted. Where a row
-has mismatch samples, the worst sample of the corner is given.
+Figures from the CI run of commit c7985f5 (`.ci/run` on a clean clone beside `../shared` with an
+empty HOME, 2026-12-25, 75 minutes on 8 cores), except the model's rows, which come from `make
+model-records JOBS=4` at commit 86758d9 (2026-12-25): in that CI run the model bench stopped at
+ff_hot, where the comparator's threshold lay outside the ramp that it swept (design notes,
+comparator ramp too narrow at ff_hot), so the column ended SIGNOFF FAIL on that one item. Commit
+86758d9 widens the ramp and changes nothing else. The column's benches simulate the four drawn cells as extracted and the trim DAC, the
+comparator and the readout's gates as schematics. Signoff's own table marks each row "on the
+schematic", and its note names those blocks as simulated with no layout extracted. Where a row has
+mismatch samples, the worst sample of the corner is given.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -45,26 +48,29 @@ has mismatch samples, the worst sample of the corner is given.
 | full_scale | at least 4.0 uA | 5.15 | 5.04 | 4.47 | 5.08 | met |
 | noise | at most 1000 uV rms | 605 | 550 | 579 | 655 | met |
 | power | at most 180 uW, tt | 74.2 | | | | met |
+| model_agreement, model against transistors | at most 3% | 0.32 | 1.64 | 1.98 | 0.75 | met |
+| fpn_stretch, model | at most 0.7% of full scale | 0.35 | 0.48 | 0.46 | 0.61 | met (stretch) |
 | function_corners | at least 4.0 uA | 5.06 | 4.93 | 4.33 | 5.23 | met |
 | function_frame, 3 samples | at most 100 nA, tt | 54.2 | | | | met |
 | loop_stability | at least 60 deg | 68.4 | 73.1 | 73.1 | 65.5 | met |
+| logic_bench, failures | 0 | 0 | | | | met |
+| logic_reset, unknown outputs | 0 | 0 | | | | met |
+| flow_setup_slack | at least 0 ns | 3.61 | | | | met |
+| flow_hold_slack | at least 0 ns | 0.25 | | | | met |
+| flow_violations | 0 | 0 | | | | met |
 | noise_dark (project row) | at most 1000 uV rms | 298 | 287 | 368 | 322 | met |
 | dark_spread, mean and 3 sigma of 10 samples (project row) | within 100 nA | 89.7 | 128.2 | 89.3 | -108.7 | missed at ss_cold and ff_hot, pending |
 | dim_after_dark (project row) | at most 100 ns | 73.8 | 110.4 | 100.2 | 57.2 | missed at ss_cold and ss_hot, pending |
 | output_excursion (project row) | at most 1 uA | 2.99 | 0.70 | 0.83 | 4.41 | missed at tt and ff_hot, pending |
-| model_agreement, fpn_stretch | | | | | | model not built yet |
-| logic_bench, logic_reset | | | | | | RTL bench not built yet |
-| flow_setup_slack, flow_hold_slack, flow_violations | | | | | | flow not built yet |
 
 The dark_spread figures are the outer end of the mean plus or minus three sigma of the ten
-samples' dark rows, as signoff judges them. That run's verdict is SIGNOFF OPEN for the column:
-every row that fails is listed in `signoff/pending`. The four drawn cells end SIGNOFF PASS. The
-clean clone had no `../shared` beside it, so signoff marked its lock check not applicable;
-`signoff lock` in the work tree at the same commit printed LOCK PASS. The transfer
-bench's reset error at ss_cold, which shows that the reset reaches its level there (review V5),
-is 0.16 mV. The three missed project rows and their attempts are in `signoff/pending` and
-`doc/design_notes.rst`. Rows still missed, cells and runs not yet made and faults not yet planted
-are listed in `signoff/pending`, each with its reason.
+samples' dark rows, as signoff judges them. Every other item of the column passed in that run,
+its three planted faults among them, and the four drawn cells ended SIGNOFF PASS. The lock check
+passed in all five configurations. The transfer bench's reset error at ss_cold, which shows that
+the reset reaches its level there (review V5), is 0.16 mV. The three missed project rows and their
+attempts are in `signoff/pending` and `doc/design_notes.rst`, as is the stretch settling row. The
+logic bench also prints two departures of the start-up timing from the plan, apart from its
+failures; they are listed in `signoff/pending` too.
 
 ### Drawn cells
 
@@ -129,7 +135,37 @@ change row clipped at ss_hot); the error is the leak on COL and adds to any row 
 | ff_hot | 1014.2 | 1068.5 | 54.3 | 3.40 |
 
 Each is within the plan's bound of one photocurrent, 5 nA, per saturated row (80 nA for 16
-rows). The datasheet, not written yet, is to state it.
+rows). The datasheet states it.
+
+Model records (`make model-records JOBS=4` at commit 86758d9, 2026-12-25, 8 minutes): the model
+bench at the four corners, then the model's tables from the parameter files that it leaves. The
+model meets the transistors within 0.32, 1.64, 1.98 and 0.75% at mid-swing at tt, ss_cold, ss_hot
+and ff_hot. Its parameters:
+
+| corner | K'(W/L) uA/V² | Iref uA | gm uS | trim step nA | comparator sigma nA | step error sigma nA | pixel sigma nA | C_PD fF | dark current fA |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 78.1 | 5.95 | 30.5 | 33.5 | 13.7 | 1.6 | 7.2 | 28.9 | 62 |
+| ss_cold | 77.0 | 6.26 | 31.1 | 33.5 | 17.1 | 1.6 | 16.6 | 31.9 | 4.1 |
+| ss_hot | 56.1 | 6.22 | 26.4 | 32.9 | 13.2 | 1.8 | 14.9 | 32.5 | 4934 |
+| ff_hot | 74.5 | 5.86 | 29.6 | 33.5 | 16.9 | 2.0 | 24.0 | 25.5 | 4939 |
+
+The comparator and step sigmas come from five seeds of one readout each, so they include the
+part of the kit's mismatch that is drawn once a run, and are an upper bound of the spread
+between columns (design notes, pixel spread taken between runs).
+
+- Transfer and linearity: the square law bends the transfer 9.0 to 11.8% of full scale away from
+  the straight line through zero and full scale at mid-swing, the most at tt and the least at
+  ss_hot.
+- Noise against signal at tt: kT/C on the photodiode node is 379 uV at the gate (344 to 431 uV
+  over the corners), and the shot noise of the photo charge grows from 19 uV in the dark to
+  1177 uV at full scale. Neither is in the readout noise row.
+- Dark signal from 0 to 70 C: from ss_hot's 4934 fA at 70 C, doubling every 8 C gives 11.5 fA
+  and 0.4 nA of output per frame at 0 C. From ss_cold's 4.1 fA at 0 C it gives only 1758 fA at
+  70 C, so the kit junction's current rises faster than the specification's 8 C doubling, and the
+  model's dark signal is only as good as the corner it was taken at.
+- FPN against the trim step: at ff_hot, the worst corner, the column FPN falls only from 0.61% to
+  0.58% of full scale when the step goes from 33.5 to 10 nA, because the comparator's and the
+  pixel's spreads set it.
 
 Frame over mismatch (`make frame-mismatch`'s `signoff sim` call run per corner, `signoff sim
 signoff/column.toml frame --corner ss_hot --samples 10 -j 5` and the same at ff_hot, at commit
@@ -375,20 +411,12 @@ at 3 us.
 `.ci/run` installs the Python packages, runs `make test`, then `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`.
 
-`.ci/run` runs the five configurations side by side. On a clean clone of commit f917acc with an
-empty HOME (2026-12-25) it took 68 minutes on 8 cores, of which `signoff run` took 4102 s: the
-four cell configurations ended SIGNOFF PASS within about 11 minutes, the column's calibrate
-bench's 44 runs came next, and its three frame runs at tt, on the default solver, set the length
-from about 29 to 68 minutes. For its last half hour the machine also ran five frame runs of `make
-frame-mismatch`'s corner ss_hot, eight ngspice threads in all. The plan aims at 30 minutes and
-the limit is 100.
-
-A second run, of commit 9426b9e (which changes only this file, the notes and the pending
-reasons), on a clean clone beside `../shared` with an empty HOME, exited 0 with the same
-verdicts, the lock check passing in all five configurations and every figure of the five the same
-as the first run's. It took 111 minutes (`signoff run` 6666 s), over the limit of 100, because
-for its first hour the machine also ran five `make frame-mismatch` frames at ff_hot, with
-a load average of up to 24 on 8 cores; it gives no figure for an unloaded machine.
+`.ci/run` runs the five configurations side by side. On a clean clone of commit c7985f5 beside
+`../shared` with an empty HOME (2026-12-25) it took 75 minutes on 8 cores, of which `signoff run`
+took 4492 s: the four cell configurations ended SIGNOFF PASS within about 15 minutes, and the
+column's three frame runs at tt set the length. That run exited 1 on the model bench at ff_hot
+(see Results); commit 86758d9 mends it. The plan aims at 30 minutes and the limit is 100; CI is
+over the aim, because each frame run takes about 40 minutes on one thread.
 
 ## Documents
 
