@@ -432,19 +432,13 @@ in ``signoff/pending`` with their attempts.
 Runs
 ----
 
-- Transistor figures: the CI run of commit c7985f5 (``.ci/run`` on a clean clone with an empty
-  HOME, 2026-12-25, 75 minutes on 8 cores). Its column configuration ended SIGNOFF FAIL only
-  because the model bench stopped at ff_hot, where the comparator's threshold lay outside the
-  ramp of that commit; every other row gave the figures above, and the four drawn cells ended
-  SIGNOFF PASS.
-- Model figures and the mid-swing currents: ``make model-records JOBS=4`` at commit 86758d9
-  (2026-12-25), which runs the model bench at the four corners. Its transistor figures are the
-  same as the CI run's where both give them.
+- Transistor and model figures: the CI run of commit e5bc142 (``.ci/run`` on a clean clone with
+  an empty HOME, 2026-12-25, 71 minutes on 8 cores, every configuration SIGNOFF PASS or OPEN). The
+  model's figures are the same as those of ``make model-records JOBS=4`` at commit 86758d9.
 - Records: IBIAS 10% low (``signoff sim ... transfer --at ibias=4.5u`` at ss_hot), the dark bench
-  and ``make scene-change``, all at commit f917acc, whose circuit and benches are those of c7985f5
-  (the README gives their tables).
-- The plots: ``doc/plot_datasheet.py`` on the spec folder of the CI run of c7985f5, with
-  ``--model`` on the model records' folder.
+  and ``make scene-change``, all at commit f917acc, whose circuit and benches give the same
+  figures as e5bc142 wherever both run them (the README gives their tables).
+- The plots: ``doc/plot_datasheet.py`` on the spec folder of the CI run of e5bc142.
 
 Every noise figure is an estimate from ``.noise`` at the read operating point, since ngspice has
 no periodic noise analysis; reset noise is the model's kT/C and is not in the readout noise.

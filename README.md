@@ -27,15 +27,13 @@ then the row sequence (five 100 ns clocks a row, Iout valid 100 ns after row sel
 
 ## Results
 
-Figures from the CI run of commit c7985f5 (`.ci/run` on a clean clone beside `../shared` with an
-empty HOME, 2026-12-25, 75 minutes on 8 cores), except the model's rows, which come from `make
-model-records JOBS=4` at commit 86758d9 (2026-12-25): in that CI run the model bench stopped at
-ff_hot, where the comparator's threshold lay outside the ramp that it swept (design notes,
-comparator ramp too narrow at ff_hot), so the column ended SIGNOFF FAIL on that one item. Commit
-86758d9 widens the ramp and changes nothing else. The column's benches simulate the four drawn cells as extracted and the trim DAC, the
-comparator and the readout's gates as schematics. Signoff's own table marks each row "on the
-schematic", and its note names those blocks as simulated with no layout extracted. Where a row has
-mismatch samples, the worst sample of the corner is given.
+Figures from the CI run of commit e5bc142 (`.ci/run` on a clean clone beside `../shared` with an
+empty HOME, 2026-12-25, 71 minutes on 8 cores, exit 0). The column's benches simulate the four
+drawn cells as extracted and the trim DAC, the comparator and the readout's gates as schematics.
+Signoff's own table marks each row "on the schematic", and its note names those blocks as
+simulated with no layout extracted. Where a row has mismatch samples, the worst sample of the
+corner is given. The CI run of commit c7985f5 gave the same figures for every row but the model's,
+whose bench stopped at ff_hot there (design notes, comparator ramp too narrow at ff_hot).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -64,8 +62,8 @@ mismatch samples, the worst sample of the corner is given.
 | output_excursion (project row) | at most 1 uA | 2.99 | 0.70 | 0.83 | 4.41 | missed at tt and ff_hot, pending |
 
 The dark_spread figures are the outer end of the mean plus or minus three sigma of the ten
-samples' dark rows, as signoff judges them. Every other item of the column passed in that run,
-its three planted faults among them, and the four drawn cells ended SIGNOFF PASS. The lock check
+samples' dark rows, as signoff judges them. The column ended SIGNOFF OPEN: every other item
+passed, its three planted faults among them, and the four drawn cells ended SIGNOFF PASS. The lock check
 passed in all five configurations. The transfer bench's reset error at ss_cold, which shows that
 the reset reaches its level there (review V5), is 0.16 mV. The three missed project rows and their
 attempts are in `signoff/pending` and `doc/design_notes.rst`, as is the stretch settling row. The
@@ -411,12 +409,12 @@ at 3 us.
 `.ci/run` installs the Python packages, runs `make test`, then `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`.
 
-`.ci/run` runs the five configurations side by side. On a clean clone of commit c7985f5 beside
-`../shared` with an empty HOME (2026-12-25) it took 75 minutes on 8 cores, of which `signoff run`
-took 4492 s: the four cell configurations ended SIGNOFF PASS within about 15 minutes, and the
-column's three frame runs at tt set the length. That run exited 1 on the model bench at ff_hot
-(see Results); commit 86758d9 mends it. The plan aims at 30 minutes and the limit is 100; CI is
-over the aim, because each frame run takes about 40 minutes on one thread.
+`.ci/run` runs the five configurations side by side. On a clean clone of commit e5bc142 beside
+`../shared` with an empty HOME (2026-12-25) it took 71 minutes on 8 cores, of which `signoff run`
+took 4244 s: the four cell configurations ended SIGNOFF PASS within about 20 minutes, the model
+bench's four corners ended within about 50, and the column's three frame runs at tt, about 40
+minutes each on one thread, set the length. The plan aims at 30 minutes and the limit is 100, so
+CI is over the aim by the frame runs.
 
 ## Documents
 
