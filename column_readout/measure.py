@@ -61,6 +61,28 @@ def settling_time(times, values, start, end, tolerance=0.005, scale=None):
     return last_outside - start
 
 
+def decisions(times, clock, output, start=None, delay=40e-9):
+    """A latch's decision after each falling clock edge from start: (edge time, 0 or 1), read delay later."""
+    if len(times) < 2 or len(clock) != len(times) or len(output) != len(times):
+        raise MeasureError("the clock and output waveforms do not match their time scale")
+    high = max(clock)
+    if high - min(clock) < 0.5:
+        raise MeasureError("the clock never toggles")
+    level = high / 2
+    edges = crossings(times, clock, level, rising=False, start=start, stop=times[-1] - delay)
+    return [(edge, 1 if value_at(times, output, edge + delay) > level else 0) for edge in edges]
+
+
+def first_change(found):
+    """The edge at which the decision first differs from the first one."""
+    if not found:
+        raise MeasureError("no decision was made")
+    for edge, bit in found:
+        if bit != found[0][1]:
+            return edge
+    raise MeasureError("the decision never changes over the sweep")
+
+
 def sampled(times, values, strobe, threshold):
     """Values at each rising crossing of strobe through threshold."""
     return [value_at(times, values, when) for when in crossings(times, strobe, threshold, rising=True)]

@@ -21,7 +21,7 @@ CODES = (-32, 31)
 
 
 class ModelError(Exception):
-    """A parameter file or a waveform that the model can't use."""
+    """A parameter file or a fit that the model can't use."""
 
 
 @dataclass(frozen=True)
@@ -148,17 +148,6 @@ def load(path):
 
 # FITS TO BLOCK SIMULATIONS
 
-def value_at(xs, ys, x):
-    """Linear interpolation in a rising x."""
-    if not xs or not xs[0] <= x <= xs[-1]:
-        raise ModelError(f"{x:.6g} lies outside the sweep")
-    for index in range(1, len(xs)):
-        if xs[index] >= x:
-            x0, x1, y0, y1 = xs[index - 1], xs[index], ys[index - 1], ys[index]
-            return y0 if x1 == x0 else y0 + (y1 - y0) * (x - x0) / (x1 - x0)
-    return ys[-1]
-
-
 def fit_square_law(gates, currents, low, high):
     """K'(W/L) and threshold from a least-squares line through sqrt(I) against the gate voltage."""
     points = [(gate, math.sqrt(current)) for gate, current in zip(gates, currents)
@@ -180,33 +169,6 @@ def sigma(values):
         raise ModelError("a spread needs two samples at least")
     mean = sum(values) / len(values)
     return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-
-
-def decisions(times, clock, output, start=0.0, delay=40e-9):
-    """The comparator's decision after each falling clock edge from start: (edge time, 0 or 1)."""
-    if len(times) < 2 or len(clock) != len(times) or len(output) != len(times):
-        raise ModelError("the clock and output waveforms do not match their time scale")
-    high = max(clock)
-    if high - min(clock) < 0.5:
-        raise ModelError("the clock never toggles")
-    level = high / 2
-    found = []
-    for index in range(1, len(times)):
-        if times[index] >= start and clock[index - 1] >= level > clock[index]:
-            edge = times[index - 1] + (times[index] - times[index - 1]) * (clock[index - 1] - level) / (clock[index - 1] - clock[index])
-            if edge + delay <= times[-1]:
-                found.append((edge, 1 if value_at(times, output, edge + delay) > level else 0))
-    return found
-
-
-def first_change(found):
-    """The edge at which the decision first differs from the first one."""
-    if not found:
-        raise ModelError("no decision was made")
-    for edge, bit in found:
-        if bit != found[0][1]:
-            return edge
-    raise ModelError("the decision never changes over the sweep")
 
 
 # RECORDS

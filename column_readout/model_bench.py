@@ -12,7 +12,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import model, waveform
+from . import measure, model, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -234,14 +234,14 @@ def readout_offsets(header, netlist, folder, i_pixel, code, seed, below=200e-9):
 
     data = waveform.read(Path(folder) / "readout_ramp.dat", ["v(dout)", "v(ck)", "i(vpixel)"])
     times = next(iter(data.values()))
-    start = model.value_at(times, data["i(vpixel)"], 1e-6)
+    start = measure.value_at(times, data["i(vpixel)"], 1e-6)
     if abs(start - points["ramp_start"]) > 1e-9:
         raise BenchError(f"{name}: the ramp starts at {start:.6g} A, not at {points['ramp_start']:.6g} A")
     # the first decisions still carry the column's settling from the switch to calibration
-    decisions = model.decisions(times, data["v(ck)"], data["v(dout)"], start=1.25e-6)
-    change = model.first_change(decisions)
+    decisions = measure.decisions(times, data["v(ck)"], data["v(dout)"], start=1.25e-6)
+    change = measure.first_change(decisions)
     # the comparator integrates over the half clock before the falling edge that decides
-    pixel_at_change = model.value_at(times, data["i(vpixel)"], change - 25e-9)
+    pixel_at_change = measure.value_at(times, data["i(vpixel)"], change - 25e-9)
     threshold = points["point0"] + slope * (pixel_at_change - i_pixel)
 
     lsb = (points["point2"] - points["point3"]) / 63
@@ -278,9 +278,9 @@ def run(folder, header, netlist, temperature):
     levels = column_dark(header, netlist, folder)
     gate, i_reset, i_read = pixel_iv(header, netlist, folder, levels)
     dark = pixel_dark(header, netlist, folder, levels)
-    reset_current = model.value_at(gate, i_reset, levels["pd_reset"])
+    reset_current = measure.value_at(gate, i_reset, levels["pd_reset"])
     fit = model.fit_square_law(gate, i_read, levels["pd_held"] - model.FULL_SWING, levels["pd_held"])
-    reference = model.value_at(gate, i_read, levels["pd_held"])
+    reference = measure.value_at(gate, i_read, levels["pd_held"])
     offset, lsb = levels["offset_na"] * 1e-9, levels["lsb_na"] * 1e-9
     code = model.trim_code(offset, lsb)
 
@@ -329,7 +329,7 @@ def main(argv=None):
         parser.error("set SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP, as signoff does")
     try:
         results = run(arguments.folder, header, netlist, float(temperature))
-    except (BenchError, model.ModelError, waveform.WaveformError, ValueError) as error:
+    except (BenchError, model.ModelError, measure.MeasureError, waveform.WaveformError, ValueError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():

@@ -69,6 +69,13 @@ Trim DAC and comparator over their budget lines
   with their systematic parts centred), pixel spread 40 nA, drift 5 nA, a worst sum of 97 nA. The
   reason is that the search sees the comparator and the DAC only through the code it ends on, so
   their sum is what reaches the dark offset.
+- Later measure: the model bench now measures both apart on the redesigned readout, with the
+  drawn cells extracted, over five seeds a corner (CI run of commit e5bc142). The comparator's
+  threshold at S has a sigma of 13.2 to 17.1 nA, 40 to 51 nA at 3 sigma, well over its 15 nA line,
+  and the trim step at the found code a sigma of 1.6 to 2.0 nA, well under its line. Each seed is
+  a run of its own, so the comparator's figure holds the kit's per-run part too (note on the pixel
+  spread below) and is an upper bound. The dark rows of the calibrate bench, which see the whole
+  chain, stay within 69.6 nA.
 
 Readout noise at full scale
 ---------------------------
@@ -414,6 +421,10 @@ Photodiode drained by gmin in the model bench
   held through 1 Tohm for the capacitance run, which then read 32.9 fF instead of 29.3 fF.
 - Fix: the model's pixel decks set gmin to 1e-15 S, as the column benches do. The dark current at
   tt is then 62 fA, almost all of it the kit junction's reverse current.
+- Failure and fix, same deck: at ss_hot the capacitance then read 42.9 fF, because the junction's
+  reverse current at 70 C (about 5 pA) through the 1 Tohm hold resistor pulled the node away
+  from its held level. The hold resistor is 1 Gohm, which moves it a few mV only, and the node
+  reads 32.5 fF at ss_hot (hand runs, 2026-12-25).
 
 Start-up reset longer than the plan
 -----------------------------------

@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from column_readout import model, waveform  # noqa: E402
+from column_readout import measure, model, waveform  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 OUT = Path(__file__).resolve().parent / "plots"
@@ -39,7 +39,7 @@ def transfer(spec):
         folder = spec / corner
         data = waveform.read(folder / "transfer.dat", ["i(vmeas)", "v(pd0)"])
         times = next(iter(data.values()))
-        held = model.value_at(times, data["v(pd0)"], 1395e-9)
+        held = measure.value_at(times, data["v(pd0)"], 1395e-9)
         swings, currents = [], []
         # the 5 nA discharge of the transfer bench runs from 1.4 to 5.4 us
         for time, gate, current in zip(times, data["v(pd0)"], data["i(vmeas)"]):
@@ -125,7 +125,7 @@ def main(argv=None):
         settling(arguments.spec)
         noise(arguments.spec)
         dark_offset(arguments.spec)
-    except (waveform.WaveformError, model.ModelError, OSError) as error:
+    except (waveform.WaveformError, model.ModelError, measure.MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

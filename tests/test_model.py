@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from column_readout import model, model_bench
+from column_readout import measure, model, model_bench
 
 NOMINAL = model.Parameters(
     k=80e-6, i_ref=6e-6, i_reset=6.5e-6, offset=50e-9, lsb=33e-9, sigma_comparator=4e-9,
@@ -89,12 +89,6 @@ def test_square_law_fit_needs_points_in_its_window():
         model.fit_square_law([0.1, 0.2], [1e-6, 2e-6], 0.6, 0.85)
 
 
-def test_value_at_interpolates_and_refuses_outside():
-    assert model.value_at([0.0, 1.0, 2.0], [0.0, 10.0, 30.0], 1.5) == pytest.approx(20.0)
-    with pytest.raises(model.ModelError):
-        model.value_at([0.0, 1.0], [0.0, 1.0], 1.5)
-
-
 def test_sigma_of_two_values_and_of_one():
     assert model.sigma([1.0, 3.0]) == pytest.approx(math.sqrt(2))
     with pytest.raises(model.ModelError):
@@ -116,21 +110,21 @@ def comparator_waves(change_at_edge, first=0, edges=10):
 @pytest.mark.parametrize("first", [0, 1])
 def test_first_change_finds_the_edge_in_either_direction(first):
     times, clock, output = comparator_waves(change_at_edge=6, first=first)
-    found = model.decisions(times, clock, output)
+    found = measure.decisions(times, clock, output)
     assert found[0][1] == first
-    assert model.first_change(found) == pytest.approx(600e-9, abs=1e-9)
+    assert measure.first_change(found) == pytest.approx(600e-9, abs=1e-9)
 
 
 def test_a_decision_that_never_changes_fails():
     times, clock, output = comparator_waves(change_at_edge=99)
-    with pytest.raises(model.ModelError):
-        model.first_change(model.decisions(times, clock, output))
+    with pytest.raises(measure.MeasureError):
+        measure.first_change(measure.decisions(times, clock, output))
 
 
 def test_decisions_refuse_waveforms_of_unequal_length():
     times, clock, output = comparator_waves(change_at_edge=6)
-    with pytest.raises(model.ModelError):
-        model.decisions(times, clock, output[:-3])
+    with pytest.raises(measure.MeasureError):
+        measure.decisions(times, clock, output[:-3])
 
 
 # PARAMETER FILES
