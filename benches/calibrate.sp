@@ -49,11 +49,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vmeas) v(CLK) v(RST_N) v(DONE) v(SAMPLE) v(PD3) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
-* ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices unless xtrtol is set.
-* At 7, SPICE's default for analog circuits, this bench takes about a third less time, and its
-* figures move less than a run at half the step and a tenth of reltol moves them (design
-* notes, CI over its aim).
-set xtrtol=7
 tran 2n 7650n uic
 meas tran bit5 find v(D5) at=5000n
 meas tran bit4 find v(D4) at=5000n

@@ -44,11 +44,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vmeas) v(SAMPLE)
-* ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices unless xtrtol is set.
-* At 7, SPICE's default for analog circuits, this bench takes about a third less time, and its
-* worst dark row moved by 1.3 nA at tt sample 1, as the calibrate bench's rows move by less
-* than a run at half the step and a tenth of reltol moves them (design notes, CI over its aim).
-set xtrtol=7
 tran 2n 57600n uic
 let iout = i(vmeas)
 let sample = v(SAMPLE)

@@ -470,27 +470,41 @@ Comparator ramp too narrow at ff_hot
 CI over its aim
 ---------------
 
-- Failure: CI took 71 to 75 minutes on 8 cores (CI runs of commits c7985f5 and e5bc142) against
-  the plan's 30. Signoff runs the column's 44 calibrate runs, about 5 minutes each, before its
-  three frame runs at tt, about 38 minutes each, and the frame runs end last.
+- Failure: CI took 71 to 75 minutes on 8 cores (CI runs of commits c7985f5 and e5bc142) against the
+  plan's 30. Signoff runs the column's 44 calibrate runs, about 5 minutes each, before its three
+  frame runs at tt, about 38 minutes each, and the frame runs end last.
 - Cause: either bench costs about 40 s of one core per simulated microsecond, against the plan's
-  24 s for calibrate and 12 s for the frame. The whole column is 4839 circuit equations, and
-  device evaluation took 70% of the analysis time (ngspice's rusage over the first 2 us of the
-  calibrate deck at tt). ngspice also lowers its truncation-error factor trtol from 7 to 1 for the
-  whole circuit once it holds an XSPICE device, as the logic's bridges are, so every step of the
-  analog blocks was held four to seven times tighter than SPICE's default for analog circuits.
-- Fix: the calibrate and frame decks set ``xtrtol=7``. Hand copies of the decks of the CI run of
-  commit 40e0e91, run with signoff's start-up file, 3 to 8 at a time on 8 cores (2026-12-25):
+  24 s for calibrate (5 us in 2 minutes) and 12 s for the frame (50 us in 10 minutes). The whole
+  column is 4839 circuit equations, and device evaluation took 70% of the analysis time (ngspice's
+  rusage over the first 2 us of the calibrate deck at tt). ngspice also lowers its truncation-error
+  factor trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, as the logic's
+  bridges are, so every step of the analog blocks was held to a truncation error seven times
+  smaller than SPICE's default for analog circuits allows.
+- Fix tried, and not kept: the calibrate and frame decks set ``xtrtol=7``. Hand copies of the decks
+  of the CI run of commit 40e0e91, run with signoff's start-up file, 3 to 8 at a time on 8 cores
+  (2026-12-25):
 
   - calibrate at tt, ff_hot and tt sample 1: 9408 to 9858 accepted steps against 15142 to 15446,
-    210 to 241 s against 306 to 320 s, the same trim codes, and dark rows moved by -1.58, -0.17
-    and -0.81 nA (34.51 to 32.93, -14.59 to -14.76 and 45.07 to 44.26 nA). The full-scale reads
-    moved by less than 0.5 nA.
+    210 to 241 s against 306 to 320 s, the same trim codes, and dark rows moved by -1.58, -0.17 and
+    -0.81 nA (34.51 to 32.93, -14.59 to -14.76 and 45.07 to 44.26 nA). The full-scale reads moved
+    by less than 0.5 nA.
   - A reference run at trtol 1 with half the time step (1 ns) and a tenth of reltol (1e-5) moved
-    the same dark rows by +2.24 nA at ff_hot and +0.40 nA at sample 1, and at tt chose trim code
-    0 rather than -1 (dark row 1.1 against 34.5 nA): the nominal tt column sits at a decision
-    threshold. The default factor is not closer to the reference than 7 is.
+    the same dark rows by +2.24 nA at ff_hot and +0.40 nA at sample 1, and at tt chose trim code 0
+    rather than -1 (dark row 1.1 against 34.5 nA): the nominal tt column sits at a decision
+    threshold.
   - frame at tt sample 1: 1355 s against 2013 s, worst dark row 52.95 against 54.23 nA, mean dark
     row 31.15 against 31.47 nA, least full-scale row 4.925 against 4.919 uA.
-  - Also tried on top of ``xtrtol=7`` and not kept: a 4 ns step cap moved the ff_hot dark row by
-    17.3 nA, and Gear integration moved it by 3.4 nA and moved sample 1's trim code by one.
+  - Also tried on top of ``xtrtol=7``: a 4 ns step cap moved the ff_hot dark row by 17.3 nA, and
+    Gear integration moved it by 3.4 nA and moved sample 1's trim code by one.
+
+  The CI run of that change (commit c2175ae, clean clone beside ``../shared``, empty HOME,
+  2026-12-25) took 47 minutes, signoff 2664 s, and failed: 17 of the 22 calibrate runs at ss_cold
+  and ss_hot stopped with d_cosim's "time reversal ... in Icarus Shim VPI" (its message: the XSPICE
+  time had fallen behind the time that the Icarus shim had already reached). None of the 22 runs at
+  tt and ff_hot stopped, nor the frame's three runs at tt (worst dark rows 52.95, 26.96 and 33.19 nA).
+  The hand runs above had not tried a slow corner. The same error had stopped one calibrate
+  run in four at reltol 1e-3 (frame bench over its time-out, above).
+- State: the decks are back at the trtol of 1 that ngspice sets with XSPICE devices, and CI stays
+  over its aim at about 71 minutes. Cutting it further needs fewer simulated microseconds of the
+  whole column, which the logic's timing sets (a 3 us power-on hold, a 19.2 us reset pass and a
+  32 us frame), or fewer equations, and neither was tried.

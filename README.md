@@ -414,7 +414,9 @@ configuration in `signoff/` and prints `signoff/pending`.
 took 4244 s: the four cell configurations ended SIGNOFF PASS within about 20 minutes, the model
 bench's four corners ended within about 50, and the column's three frame runs at tt, about 40
 minutes each on one thread, set the length. The plan aims at 30 minutes and the limit is 100, so
-CI is over the aim by the frame runs.
+CI is over the aim by the frame runs. ngspice's looser truncation-error factor cut the calibrate
+and frame runs by a third but stopped most calibrate runs at the slow corners, so it was not kept
+(design notes, CI over its aim).
 
 ## Documents
 
