@@ -432,13 +432,15 @@ in ``signoff/pending`` with their attempts.
 Runs
 ----
 
-- Transistor and model figures: the CI run of commit e5bc142 (``.ci/run`` on a clean clone with
-  an empty HOME, 2026-12-25, 71 minutes on 8 cores, every configuration SIGNOFF PASS or OPEN). The
-  model's figures are the same as those of ``make model-records JOBS=4`` at commit 86758d9.
+- Transistor and model figures: the CI run of commit 78f2eb1 (``.ci/run`` on a clean clone with
+  an empty HOME, 2026-12-25, 54 minutes on 8 cores, every configuration SIGNOFF PASS or OPEN),
+  which gave the same figures for every row as the CI run of commit e5bc142. The model's figures
+  are the same as those of ``make model-records JOBS=4`` at commit 86758d9.
 - Records: IBIAS 10% low (``signoff sim ... transfer --at ibias=4.5u`` at ss_hot), the dark bench
   and ``make scene-change``, all at commit f917acc, whose circuit and benches give the same
-  figures as e5bc142 wherever both run them (the README gives their tables).
-- The plots: ``doc/plot_datasheet.py`` on the spec folder of the CI run of e5bc142.
+  figures as 78f2eb1 wherever both run them (the README gives their tables).
+- The plots: ``doc/plot_datasheet.py`` on the spec folder of the CI run of e5bc142, whose
+  figures the run of 78f2eb1 repeats.
 
 Every noise figure is an estimate from ``.noise`` at the read operating point, since ngspice has
 no periodic noise analysis; reset noise is the model's kT/C and is not in the readout noise.

@@ -27,13 +27,14 @@ then the row sequence (five 100 ns clocks a row, Iout valid 100 ns after row sel
 
 ## Results
 
-Figures from the CI run of commit e5bc142 (`.ci/run` on a clean clone beside `../shared` with an
-empty HOME, 2026-12-25, 71 minutes on 8 cores, exit 0). The column's benches simulate the four
-drawn cells as extracted and the trim DAC, the comparator and the readout's gates as schematics.
-Signoff's own table marks each row "on the schematic", and its note names those blocks as
-simulated with no layout extracted. Where a row has mismatch samples, the worst sample of the
-corner is given. The CI run of commit c7985f5 gave the same figures for every row but the model's,
-whose bench stopped at ff_hot there (design notes, comparator ramp too narrow at ff_hot).
+Figures from the CI run of commit 78f2eb1 (`.ci/run` on a clean clone beside `../shared` with an
+empty HOME, 2026-12-25, 54 minutes on 8 cores, exit 0), the same for every row as the CI run of
+commit e5bc142. The column's benches simulate the four drawn cells as extracted and the trim DAC,
+the comparator and the readout's gates as schematics. Signoff's own table marks each row "on the
+schematic", and its note names those blocks as simulated with no layout extracted. Where a row
+has mismatch samples, the worst sample of the corner is given. The CI run of commit c7985f5 gave
+the same figures for every row but the model's, whose bench stopped at ff_hot there (design
+notes, comparator ramp too narrow at ff_hot).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -409,14 +410,15 @@ at 3 us.
 `.ci/run` installs the Python packages, runs `make test`, then `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`.
 
-`.ci/run` runs the five configurations side by side. On a clean clone of commit e5bc142 beside
-`../shared` with an empty HOME (2026-12-25) it took 71 minutes on 8 cores, of which `signoff run`
-took 4244 s: the four cell configurations ended SIGNOFF PASS within about 20 minutes, the model
-bench's four corners ended within about 50, and the column's three frame runs at tt, about 40
-minutes each on one thread, set the length. The plan aims at 30 minutes and the limit is 100, so
-CI is over the aim by the frame runs. ngspice's looser truncation-error factor cut the calibrate
-and frame runs by a third but stopped most calibrate runs at the slow corners, so it was not kept
-(design notes, CI over its aim).
+`.ci/run` runs the five configurations side by side. On a clean clone of commit 78f2eb1 beside
+`../shared` with an empty HOME (2026-12-25) it took 54 minutes on 8 cores, of which `signoff run`
+took 3206 s: the four cell configurations ended SIGNOFF PASS within about 4 minutes, signoff
+started the column's three frame runs at tt 23 minutes in, after its 44 calibrate runs, and those
+frame runs, 26 to 28 minutes each on one thread, set the length. The same benches took 71 minutes
+in the CI run of commit e5bc142, whose frame runs took about 40 minutes each. The plan aims at 30
+minutes and the limit is 100, so CI is over the aim by the frame runs. ngspice's looser
+truncation-error factor cut the calibrate and frame runs by a third but stopped most calibrate
+runs at the slow corners, so it was not kept (design notes, CI over its aim).
 
 ## Documents
 
