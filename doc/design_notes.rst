@@ -505,6 +505,7 @@ CI over its aim
   The hand runs above had not tried a slow corner. The same error had stopped one calibrate
   run in four at reltol 1e-3 (frame bench over its time-out, above).
 - State: the decks are back at the trtol of 1 that ngspice sets with XSPICE devices, and CI stays
-  over its aim at about 71 minutes. Cutting it further needs fewer simulated microseconds of the
-  whole column, which the logic's timing sets (a 3 us power-on hold, a 19.2 us reset pass and a
-  32 us frame), or fewer equations, and neither was tried.
+  over its aim: 54 minutes in the CI run of commit 78f2eb1 (frame runs of 26 to 28 minutes), 71 in
+  that of e5bc142, with the same benches. Cutting it further needs fewer simulated microseconds
+  of the whole column, which the logic's timing sets (a 3 us power-on hold, a 19.2 us reset pass
+  and a 32 us frame), or fewer equations, and neither was tried.
