@@ -10,9 +10,9 @@ CROSSINGS := ss_0c_1v62_rc_low,ff_70c_1v62_rc_low,ff_0c_1v98_rc_low,ff_70c_1v98_
 
 .PHONY: all netlists gds plots column test clean frame-mismatch crossings noise-terms scene-change logic flow model-records datasheet-plots
 
-all: netlists gds spice/pixel_column.spice build/rtl/column_ctrl.vvp build/rtl/row_decoder.vvp build/rtl/control.vvp build/rtl/control4.vvp benches/fixtures/control.spice benches/fixtures/control4.spice benches/generated/column_dut.spice
+all: netlists gds spice/pixel_column.spice spice/pixel_column_lumped.spice build/rtl/column_ctrl.vvp build/rtl/row_decoder.vvp build/rtl/control.vvp build/rtl/control4.vvp benches/fixtures/control.spice benches/fixtures/control4.spice benches/generated/column_dut.spice
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/lumped/pixel_rows.spice
 
 # xschem needs a private folder in HOME, and undo in memory for parallel runs
 build/netlist/%.spice: xschem/%.sch
@@ -40,6 +40,19 @@ doc/plots/%_layout.png: build/gds/%.gds layout/plot.py
 spice/pixel_column.spice: spice/pixel_column.py
 	$(PYTHON) spice/pixel_column.py > $@.tmp && mv $@.tmp $@
 
+spice/pixel_column_lumped.spice: spice/pixel_column.py
+	$(PYTHON) spice/pixel_column.py lumped > $@.tmp && mv $@.tmp $@
+
+# OFF-PIXEL LOAD
+# The rows that a bench never reads are one load made of the drawn pixel's devices and wiring,
+# multiplied by the number of rows that it stands for.
+build/extracted/pixel.spice: build/gds/pixel.gds build/netlist/pixel.spice
+	signoff extract signoff/pixel.toml pixel
+
+build/lumped/pixel_rows.spice: build/extracted/pixel.spice spice/pixel_rows.py
+	@mkdir -p build/lumped
+	$(PYTHON) spice/pixel_rows.py $< > $@.tmp && mv $@.tmp $@
+
 build/rtl/column_ctrl.vvp: rtl/column_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
@@ -61,7 +74,7 @@ benches/fixtures/control.spice: benches/fixtures/control.py
 	$(PYTHON) $< control '$$ROOT/build/rtl/control.vvp' > $@
 
 benches/fixtures/control4.spice: benches/fixtures/control.py
-	$(PYTHON) $< control4 '$$ROOT/build/rtl/control4.vvp' > $@
+	$(PYTHON) $< control4 '$$ROOT/build/rtl/control4.vvp' 4 > $@
 
 benches/generated/column_dut.spice: benches/generate.py
 	$(PYTHON) $<

@@ -1,16 +1,19 @@
 Start-up calibration of the whole column with its logic, then four rows read
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/column.spice
+.include ../spice/column_lumped.spice
 .include fixtures/photodiode.spice
 .include fixtures/row_driver.spice
 .include fixtures/control4.spice
-.include generated/column_dut.spice
+.include generated/column_lumped_dut.spice
 .include generated/control4_dut.spice
 
 .param vdd=1.8
 * Photodiodes integrate here, so gmin must not drain them.
 .option gmin=1e-15
+* Gear integration, since the trapezoidal rule rings at IOUT wherever no edge restarts it
+* (design notes, trapezoidal ringing at IOUT).
+.option method=gear
 * The default solver, not KLU. At ff_hot KLU takes 40 ps steps through every reset after
 * calibration, with no node moving, and the run takes several times as long.
 
@@ -28,16 +31,16 @@ vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk clk_src CLK 200
 vrst_n rst_src 0 pwl(0 0 3000n 0 3001n {vdd})
 rrst_n rst_src RST_N 200
-xbuf_ck CLK 0 0 VDIG VDIG CK sky130_fd_sc_hd__buf_2
 
 * PHOTODIODES
 * Rows 0 to 2 stay dark. Row 3 is exposed from the end of its reset so that it has swung about
-* 250 mV when it is read.
+* 250 mV when it is read. The other 60 rows are reset with the rest and never read, so they are
+* one off-pixel load.
 xph0 PD0 0 photocurrent iph=0
 xph1 PD1 0 photocurrent iph=0
 xph2 PD2 0 photocurrent iph=0
 xph3 PD3 0 photocurrent iph=4.1n ton=5850n toff=1
-.include generated/photodiodes_idle4.spice
+xph_others PD_OTHERS 0 photocurrent iph=0 rows=60
 
 * NEXT STAGE
 * Held at the diode's own voltage, so an offset of either sign is read.

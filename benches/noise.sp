@@ -1,13 +1,13 @@
 Readout noise referred to the pixel gate at dark and at full scale, an estimate from .noise
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/column.spice
+.include ../spice/column_lumped.spice
 .include fixtures/photodiode.spice
 .include fixtures/row_driver.spice
 .include fixtures/next_stage.spice
-.include generated/column_dut.spice
-.include generated/photodiodes.spice
-.include generated/idle_rows.spice
+.include generated/column_lumped_dut.spice
+.include generated/photodiodes_lumped.spice
+.include generated/idle_rows_lumped.spice
 .include common.spice
 
 .param vdd=1.8

@@ -1,18 +1,21 @@
 Column settling: a dark row, a full-scale row and a dark row read in sequence
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/column.spice
+.include ../spice/column_lumped.spice
 .include fixtures/photodiode.spice
 .include fixtures/row_driver.spice
 .include fixtures/next_stage.spice
-.include generated/column_dut.spice
-.include generated/photodiodes.spice
-.include generated/idle_rows.spice
+.include generated/column_lumped_dut.spice
+.include generated/photodiodes_lumped.spice
+.include generated/idle_rows_lumped.spice
 .include common.spice
 
 .param vdd=1.8
 * Photodiodes integrate here, so gmin must not drain them.
 .option gmin=1e-15
+* Gear integration, since the trapezoidal rule rings at IOUT wherever no edge restarts it
+* (design notes, trapezoidal ringing at IOUT).
+.option method=gear
 .option klu
 
 * STROBE

@@ -59,7 +59,7 @@ C {lab_pin.sym} 700 500 0 0 {name=l37 lab=VBNC}
 C {lab_pin.sym} 740 530 0 1 {name=l38 lab=HREFC}
 C {lab_pin.sym} 740 500 0 1 {name=l39 lab=VSS}
 T {unit cascode} 790 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 500 0 0 {name=MHDIODE[15:0] L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 500 0 0 {name=MHDIODE L=4 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 470 0 1 {name=l40 lab=VDD}
 C {lab_pin.sym} 1120 500 0 0 {name=l41 lab=HG}
 C {lab_pin.sym} 1160 530 0 1 {name=l42 lab=HG}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 1540 500 0 0 {name=l45 lab=HG}
 C {lab_pin.sym} 1580 530 0 1 {name=l46 lab=HN}
 C {lab_pin.sym} 1580 500 0 1 {name=l47 lab=VDD}
 T {one unit, 62.5 nA} 1630 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 500 0 0 {name=MHNDIODE[3:0] L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 500 0 0 {name=MHNDIODE L=4 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2000 470 0 1 {name=l48 lab=HN}
 C {lab_pin.sym} 1960 500 0 0 {name=l49 lab=HN}
 C {lab_pin.sym} 2000 530 0 1 {name=l50 lab=VSS}

@@ -16,19 +16,19 @@ C {ipin.sym} 60 360 0 0 {name=p9 lab=VBNC}
 C {ipin.sym} 60 380 0 0 {name=p12 lab=VBT}
 C {iopin.sym} 60 400 0 0 {name=p10 lab=VDD}
 C {iopin.sym} 60 440 0 0 {name=p11 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=MREF[3:0] L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=MREF L=4 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 270 0 1 {name=l12 lab=REFC}
 C {lab_pin.sym} 280 300 0 0 {name=l13 lab=VBN}
 C {lab_pin.sym} 320 330 0 1 {name=l14 lab=NRREF}
 C {lab_pin.sym} 320 300 0 1 {name=l15 lab=VSS}
 T {bias unit, 4 x 1 uA, degenerated as the sink line} 370 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 300 0 0 {name=MREFC[3:0] L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 300 0 0 {name=MREFC L=1 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 270 0 1 {name=l16 lab=PG}
 C {lab_pin.sym} 700 300 0 0 {name=l17 lab=VBNC}
 C {lab_pin.sym} 740 330 0 1 {name=l18 lab=REFC}
 C {lab_pin.sym} 740 300 0 1 {name=l19 lab=VSS}
 T {unit cascode} 790 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 300 0 0 {name=MDIODE[127:0] L=8.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 300 0 0 {name=MDIODE L=8.0 W=0.42 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 270 0 1 {name=l20 lab=VDD}
 C {lab_pin.sym} 1120 300 0 0 {name=l21 lab=PG}
 C {lab_pin.sym} 1160 330 0 1 {name=l22 lab=PG}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 320 670 0 1 {name=l52 lab=VDD}
 C {lab_pin.sym} 280 700 0 0 {name=l53 lab=PG}
 C {lab_pin.sym} 320 730 0 1 {name=l54 lab=N0}
 C {lab_pin.sym} 320 700 0 1 {name=l55 lab=VDD}
-T {1 LSB, unit repeated} 370 650 0 0 0.2 0.2 {}
+T {1 LSB, one unit} 370 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 700 0 0 {name=MOUT0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 670 0 1 {name=l56 lab=N0}
 C {lab_pin.sym} 700 700 0 0 {name=l57 lab=DB0}
@@ -106,12 +106,12 @@ C {lab_pin.sym} 1960 700 0 0 {name=l69 lab=D0}
 C {lab_pin.sym} 2000 730 0 1 {name=l70 lab=VSS}
 C {lab_pin.sym} 2000 700 0 1 {name=l71 lab=VSS}
 T {bit inverter} 2050 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 900 0 0 {name=MSRC1[1:0] L=8.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 900 0 0 {name=MSRC1 L=8.0 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 870 0 1 {name=l72 lab=VDD}
 C {lab_pin.sym} 280 900 0 0 {name=l73 lab=PG}
 C {lab_pin.sym} 320 930 0 1 {name=l74 lab=N1}
 C {lab_pin.sym} 320 900 0 1 {name=l75 lab=VDD}
-T {2 LSB, unit repeated} 370 850 0 0 0.2 0.2 {}
+T {2 LSB, 2 units} 370 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 900 0 0 {name=MOUT1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 870 0 1 {name=l76 lab=N1}
 C {lab_pin.sym} 700 900 0 0 {name=l77 lab=DB1}
@@ -136,12 +136,12 @@ C {lab_pin.sym} 1960 900 0 0 {name=l89 lab=D1}
 C {lab_pin.sym} 2000 930 0 1 {name=l90 lab=VSS}
 C {lab_pin.sym} 2000 900 0 1 {name=l91 lab=VSS}
 T {bit inverter} 2050 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1100 0 0 {name=MSRC2[3:0] L=8.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1100 0 0 {name=MSRC2 L=8.0 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 1 {name=l92 lab=VDD}
 C {lab_pin.sym} 280 1100 0 0 {name=l93 lab=PG}
 C {lab_pin.sym} 320 1130 0 1 {name=l94 lab=N2}
 C {lab_pin.sym} 320 1100 0 1 {name=l95 lab=VDD}
-T {4 LSB, unit repeated} 370 1050 0 0 0.2 0.2 {}
+T {4 LSB, 4 units} 370 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1100 0 0 {name=MOUT2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1070 0 1 {name=l96 lab=N2}
 C {lab_pin.sym} 700 1100 0 0 {name=l97 lab=DB2}
@@ -166,12 +166,12 @@ C {lab_pin.sym} 1960 1100 0 0 {name=l109 lab=D2}
 C {lab_pin.sym} 2000 1130 0 1 {name=l110 lab=VSS}
 C {lab_pin.sym} 2000 1100 0 1 {name=l111 lab=VSS}
 T {bit inverter} 2050 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=MSRC3[7:0] L=8.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=MSRC3 L=8.0 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1270 0 1 {name=l112 lab=VDD}
 C {lab_pin.sym} 280 1300 0 0 {name=l113 lab=PG}
 C {lab_pin.sym} 320 1330 0 1 {name=l114 lab=N3}
 C {lab_pin.sym} 320 1300 0 1 {name=l115 lab=VDD}
-T {8 LSB, unit repeated} 370 1250 0 0 0.2 0.2 {}
+T {8 LSB, 8 units} 370 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1300 0 0 {name=MOUT3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1270 0 1 {name=l116 lab=N3}
 C {lab_pin.sym} 700 1300 0 0 {name=l117 lab=DB3}
@@ -196,12 +196,12 @@ C {lab_pin.sym} 1960 1300 0 0 {name=l129 lab=D3}
 C {lab_pin.sym} 2000 1330 0 1 {name=l130 lab=VSS}
 C {lab_pin.sym} 2000 1300 0 1 {name=l131 lab=VSS}
 T {bit inverter} 2050 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1500 0 0 {name=MSRC4[15:0] L=8.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1500 0 0 {name=MSRC4 L=8.0 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1470 0 1 {name=l132 lab=VDD}
 C {lab_pin.sym} 280 1500 0 0 {name=l133 lab=PG}
 C {lab_pin.sym} 320 1530 0 1 {name=l134 lab=N4}
 C {lab_pin.sym} 320 1500 0 1 {name=l135 lab=VDD}
-T {16 LSB, unit repeated} 370 1450 0 0 0.2 0.2 {}
+T {16 LSB, 16 units} 370 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1500 0 0 {name=MOUT4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1470 0 1 {name=l136 lab=N4}
 C {lab_pin.sym} 700 1500 0 0 {name=l137 lab=DB4}
@@ -226,12 +226,12 @@ C {lab_pin.sym} 1960 1500 0 0 {name=l149 lab=D4}
 C {lab_pin.sym} 2000 1530 0 1 {name=l150 lab=VSS}
 C {lab_pin.sym} 2000 1500 0 1 {name=l151 lab=VSS}
 T {bit inverter} 2050 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1700 0 0 {name=MSRC5[31:0] L=8.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1700 0 0 {name=MSRC5 L=8.0 W=0.42 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1670 0 1 {name=l152 lab=VDD}
 C {lab_pin.sym} 280 1700 0 0 {name=l153 lab=PG}
 C {lab_pin.sym} 320 1730 0 1 {name=l154 lab=N5}
 C {lab_pin.sym} 320 1700 0 1 {name=l155 lab=VDD}
-T {32 LSB, unit repeated} 370 1650 0 0 0.2 0.2 {}
+T {32 LSB, 32 units} 370 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1700 0 0 {name=MOUT5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1670 0 1 {name=l156 lab=N5}
 C {lab_pin.sym} 700 1700 0 0 {name=l157 lab=D5}
