@@ -11,9 +11,6 @@ Start-up calibration of the whole column with its logic, then four rows read
 .param vdd=1.8
 * Photodiodes integrate here, so gmin must not drain them.
 .option gmin=1e-15
-* Gear integration, since the trapezoidal rule rings at IOUT wherever no edge restarts it
-* (design notes, trapezoidal ringing at IOUT).
-.option method=gear
 * The default solver, not KLU. At ff_hot KLU takes 40 ps steps through every reset after
 * calibration, with no node moving, and the run takes several times as long.
 
@@ -31,6 +28,7 @@ vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk clk_src CLK 200
 vrst_n rst_src 0 pwl(0 0 3000n 0 3001n {vdd})
 rrst_n rst_src RST_N 200
+xbuf_ck CLK 0 0 VDIG VDIG CK sky130_fd_sc_hd__buf_2
 
 * PHOTODIODES
 * Rows 0 to 2 stay dark. Row 3 is exposed from the end of its reset so that it has swung about

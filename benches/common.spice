@@ -1,7 +1,7 @@
 * Supplies, bias, clock and control drivers shared by the plain benches
 
-* COMPARATOR CLOCK
-* The logic runs the comparator's clock only while CAL is high, so it rests low here.
-vck ck_in 0 0
+* CLOCK
+* 10 MHz with 1 ns edges; the comparator only runs while CAL is high.
+vck ck_in 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 
 .include drivers.spice

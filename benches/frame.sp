@@ -12,9 +12,6 @@ Whole column with its logic: calibration, reset pass, one 64-row frame and the n
 .param vdd=1.8
 * Photodiodes integrate here, so gmin must not drain them.
 .option gmin=1e-15
-* Gear integration, since the trapezoidal rule rings at IOUT wherever no edge restarts it
-* (design notes, trapezoidal ringing at IOUT).
-.option method=gear
 * The default solver, not KLU, which took about 35 minutes at tt against an hour. At ff_hot KLU
 * takes 40 ps steps through every reset after calibration, and with mismatch it stopped on a time
 * step too small in four of ten samples at ss_hot and in one of three at tt (design notes).
@@ -30,6 +27,7 @@ vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk clk_src CLK 200
 vrst_n rst_src 0 pwl(0 0 3000n 0 3001n {vdd})
 rrst_n rst_src RST_N 200
+xbuf_ck CLK 0 0 VDIG VDIG CK sky130_fd_sc_hd__buf_2
 
 * NEXT STAGE
 * Held at the diode's own voltage, so an offset of either sign is read.

@@ -67,13 +67,13 @@ def idle_rows():
 
 def control(name):
     nodes = [f"SEL{row}" for row in range(ROWS)] + [f"RST{row}" for row in range(ROWS)]
-    return (HEADER + f"\nxctl VDD 0 CLK RST_N DOUT D5 D4 D3 D2 D1 D0 CAL RSTMODE SAMPLE DONE BYPASS CK\n" + wrap(nodes)
+    return (HEADER + f"\nxctl VDD 0 CLK RST_N DOUT D5 D4 D3 D2 D1 D0 CAL RSTMODE SAMPLE DONE BYPASS\n" + wrap(nodes)
             + f"\n+ {name} supply={{vdd}}\n")
 
 
 def control4():
     nodes = [f"SEL{row}" for row in range(READ)] + ["SEL_OTHERS"] + [f"RST{row}" for row in range(READ)] + ["RST_OTHERS"]
-    return (HEADER + "\nxctl VDD 0 CLK RST_N DOUT D5 D4 D3 D2 D1 D0 CAL RSTMODE SAMPLE DONE BYPASS CK\n" + wrap(nodes)
+    return (HEADER + "\nxctl VDD 0 CLK RST_N DOUT D5 D4 D3 D2 D1 D0 CAL RSTMODE SAMPLE DONE BYPASS\n" + wrap(nodes)
             + "\n+ control4 supply={vdd}\n")
 
 

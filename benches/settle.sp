@@ -13,8 +13,8 @@ Column settling: a dark row, a full-scale row and a dark row read in sequence
 .param vdd=1.8
 * Photodiodes integrate here, so gmin must not drain them.
 .option gmin=1e-15
-* Gear integration, since the trapezoidal rule rings at IOUT wherever no edge restarts it
-* (design notes, trapezoidal ringing at IOUT).
+* Gear integration. The trapezoidal rule rings at IOUT for tens of nanoseconds after each
+* rising RSTMODE at the slow corners, and the excursion would read the ringing.
 .option method=gear
 .option klu
 

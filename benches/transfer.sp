@@ -13,9 +13,6 @@ Column transfer: Iout against the measured gate swing, and reset settling
 .param vdd=1.8
 * Photodiodes integrate here, so gmin must not drain them.
 .option gmin=1e-15
-* Gear integration, since the trapezoidal rule rings at IOUT wherever no edge restarts it
-* (design notes, trapezoidal ringing at IOUT).
-.option method=gear
 .option klu
 
 * EXPOSURE

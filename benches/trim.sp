@@ -13,9 +13,6 @@ Trim range: a dark row read at DAC codes 0, -32 and +31
 .param vdd=1.8
 * Photodiodes integrate here, so gmin must not drain them.
 .option gmin=1e-15
-* Gear integration, since the trapezoidal rule rings at IOUT wherever no edge restarts it
-* (design notes, trapezoidal ringing at IOUT).
-.option method=gear
 .option klu
 
 * CONTROLS

@@ -34,12 +34,3 @@ set_output_delay -clock clk -clock_fall -max 40 -add_delay $outputs
 # the analog side has no hold window, and 0 keeps each change after the edge that causes it
 set_output_delay -clock clk -min 0 -add_delay $outputs
 set_output_delay -clock clk -clock_fall -min 0 -add_delay $outputs
-
-# COMPARATOR CLOCK
-# The comparator latches on the falling edge of comp_clk, but comp is timed from the falling edge
-# of clk, so the delay of the gate adds to the comparator's 20 ns. The path from clk through the
-# gate is held to 5 ns on both edges, which still leaves 25 ns before the rising edge that samples
-# comp. The 40 ns output delay above is part of the path, hence 45.
-# STA infers no clock gating check at a gate that drives only a port, so the enable's margin at the
-# gate (a clock-to-Q after the same falling edge) is not timed.
-set_max_delay 45 -from [get_ports clk] -to [get_ports comp_clk]

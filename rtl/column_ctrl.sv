@@ -16,8 +16,7 @@ module column_ctrl #(
     output logic [5:0] row_addr,
     output logic       sample,
     output logic       done,
-    output logic       bias_bypass,  // shorts the bias filters until the first clock after reset
-    output logic       comp_clk      // clk gated by cal on the falling edge
+    output logic       bias_bypass   // shorts the bias filters until the first clock after reset
 );
 
     typedef enum logic [1:0] {IDLE, CAL, PASS, FRAME} phase_t;
@@ -143,19 +142,6 @@ module column_ctrl #(
             row_addr <= row_next;
             sample   <= phase_next == FRAME && step_next == 1;
         end
-
-    // COMPARATOR CLOCK
-    // The enable changes only on the falling edge, while clk is low, so the gate passes whole
-    // pulses. It also passes the pulse of the clock on which cal falls, whose decision is unused.
-    logic comp_clk_enable;
-
-    always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n)
-            comp_clk_enable <= 1'b0;
-        else
-            comp_clk_enable <= cal;
-
-    assign comp_clk = clk & comp_clk_enable;
 
     // BIAS FILTER BYPASS
     // Set by the reset itself, so the filters charge while the logic is held and open on the

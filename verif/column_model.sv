@@ -4,7 +4,7 @@
 module column_model #(
     parameter real PERIOD = 100.0
 ) (
-    input  logic       comp_clk,
+    input  logic       clk,
     input  logic [5:0] trim,
     output logic       comp
 );
@@ -24,7 +24,7 @@ module column_model #(
     // CIN needs the trial code from the start of the clock before its integrating half, so a
     // code that changed less than 1.5 clocks before the falling edge gives the wrong answer.
     // While the latch settles, its output shows the opposite of the answer it ends on.
-    always @(negedge comp_clk) begin
+    always @(negedge clk) begin
         answer = offset + $signed(trim) > 0.5;
         if ($realtime - changed < 1.5 * PERIOD - 0.001)
             answer = !answer;

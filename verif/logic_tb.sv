@@ -15,7 +15,7 @@ module logic_tb;
     logic         rst_n = 1'b0;
     logic         comp;
     logic [5:0]   trim;
-    logic         cal, rstmode, row_sel, row_rst, row_all, sample, done, bias_bypass, comp_clk;
+    logic         cal, rstmode, row_sel, row_rst, row_all, sample, done, bias_bypass;
     logic [5:0]   row_addr;
     logic [127:0] rows;
     logic [63:0]  sel, rst;
@@ -24,7 +24,7 @@ module logic_tb;
 
     column_ctrl #(.ROWS(ROWS)) dut (.*);
     row_decoder decoder (.lines({row_sel, row_rst, row_all, row_addr}), .rows);
-    column_model #(.PERIOD(PERIOD)) column (.comp_clk, .trim, .comp);
+    column_model #(.PERIOD(PERIOD)) column (.clk, .trim, .comp);
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -149,53 +149,6 @@ module logic_tb;
         if (rst_n === 1'b1)
             fail("done falls without a reset");
 
-    // COMPARATOR CLOCK
-    // Edges are counted from each release. A falling edge of clk is in calibration when cal has
-    // been high since the falling edge before it, and comp_clk must then fall with it. After a
-    // whole clock with cal low, comp_clk must not move at all.
-    real cal_rise = 0.0, cal_fall = 0.0, clk_fall = 0.0, comp_clk_fall = -1.0;
-    int  cal_edges, passed_edges, idle_edges, stray_edges;
-
-    always @(posedge rst_n) {cal_edges, passed_edges, idle_edges, stray_edges} = '0;
-    always @(posedge cal) cal_rise = $realtime;
-    always @(negedge cal) cal_fall = $realtime;
-    always @(negedge comp_clk) comp_clk_fall = $realtime;
-
-    always @(negedge clk) begin
-        real previous;
-        previous = clk_fall;
-        clk_fall = $realtime;
-        if (rst_n === 1'b1 && cal === 1'b1 && cal_rise <= previous) begin
-            cal_edges++;
-            #1;
-            if (comp_clk_fall == clk_fall)
-                passed_edges++;
-        end
-    end
-
-    // The edge check waits for #0, so the clock edge times of this step are written first and a
-    // pulse of zero width shows as comp_clk differing from clk.
-    always @(comp_clk) begin
-        if (rst_n === 1'b1 && cal === 1'b0 && $realtime - cal_fall >= PERIOD - 0.001)
-            idle_edges++;
-        #0;
-        if (rst_n === 1'b1 && (comp_clk !== clk || $realtime != (clk ? last_edge : clk_fall)))
-            stray_edges++;
-    end
-
-    task automatic check_comp_clk(input string label, input bit calibrating);
-        if (calibrating && cal_edges == 0)
-            fail($sformatf("%s: no falling edge of clk in calibration", label));
-        else if (passed_edges != cal_edges)
-            fail($sformatf("%s: comp_clk falls at %0d of the %0d falling edges of clk in calibration",
-                label, passed_edges, cal_edges));
-        if (idle_edges != 0)
-            fail($sformatf("%s: comp_clk moves %0d times outside calibration", label, idle_edges));
-        if (stray_edges != 0)
-            fail($sformatf("%s: comp_clk moves %0d times without the same edge of clk", label, stray_edges));
-        {cal_edges, passed_edges, idle_edges, stray_edges} = '0;
-    endtask
-
     // TRIM SEARCH
     task automatic search(input real offset, input real late, input int expected, input string label);
         column.offset = offset;
@@ -216,7 +169,6 @@ module logic_tb;
                 end
             end
         end
-        check_comp_clk($sformatf("%s, offset %.3f LSB", label, offset), 1'b1);
         column.late = 0.0;
     endtask
 
@@ -305,7 +257,6 @@ module logic_tb;
         if (done !== 1'b1 || code(trim) != expected)
             fail($sformatf("start-up, offset %.3f LSB: clock %0d has done %b and trim %0d, expected %0d",
                 offset, DEADLINE, done, code(trim), expected));
-        check_comp_clk("start-up", 1'b1);
     endtask
 
     // RESET PASS AND FRAME
@@ -373,7 +324,6 @@ module logic_tb;
             fail($sformatf("%0d rows, first row %0d, get no forced reset before the first frame", missing, first_missing));
         if (overlaps != 0)
             fail("two SEL lines are high together before the first frame");
-        check_comp_clk("reset pass", 1'b0);
 
         frame_start = last_edge;
         start = last_edge;
@@ -395,7 +345,6 @@ module logic_tb;
         end
         if (start - frame_start < ROWS * ROW_TIME - 0.001 || start - frame_start > ROWS * ROW_TIME + 0.001)
             fail($sformatf("the frame lasts %.1f ns, not 32 us", start - frame_start));
-        check_comp_clk("frame", 1'b0);
     endtask
 
     // WATCHDOG

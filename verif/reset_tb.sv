@@ -11,14 +11,14 @@ module reset_tb;
     logic       comp, model_comp;
     bit         comp_known = 1'b0;
     logic [5:0] trim, row_addr;
-    logic       cal, rstmode, row_sel, row_rst, row_all, sample, done, bias_bypass, comp_clk;
-    logic [20:0] outputs;
+    logic       cal, rstmode, row_sel, row_rst, row_all, sample, done, bias_bypass;
+    logic [19:0] outputs;
 
     assign comp = comp_known ? model_comp : 1'bx;
-    assign outputs = {trim, cal, rstmode, row_sel, row_rst, row_all, row_addr, sample, done, bias_bypass, comp_clk};
+    assign outputs = {trim, cal, rstmode, row_sel, row_rst, row_all, row_addr, sample, done, bias_bypass};
 
     column_ctrl dut (.*);
-    column_model #(.PERIOD(PERIOD)) column (.comp_clk, .trim, .comp(model_comp));
+    column_model #(.PERIOD(PERIOD)) column (.clk, .trim, .comp(model_comp));
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -75,7 +75,6 @@ module reset_tb;
         force dut.row_addr = 'x;
         force dut.sample = 'x;
         force dut.bias_bypass = 'x;
-        force dut.comp_clk_enable = 'x;
         #1;
         release dut.step;
         release dut.row;
@@ -91,7 +90,6 @@ module reset_tb;
         release dut.row_addr;
         release dut.sample;
         release dut.bias_bypass;
-        release dut.comp_clk_enable;
     endtask
 
     initial begin

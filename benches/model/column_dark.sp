@@ -10,9 +10,6 @@ Model parameters: the column's reset level, read level, offset before trim and D
 
 * Photodiodes integrate here, so gmin must not drain them.
 .option gmin=1e-15
-* Gear integration, since the trapezoidal rule rings at IOUT wherever no edge restarts it
-* (design notes, trapezoidal ringing at IOUT).
-.option method=gear
 .option klu
 
 * CONTROLS
