@@ -91,9 +91,9 @@ test: all build/requirements.stamp
 clean:
 	rm -rf build
 
-# the whole column at tt: calibration, reset pass and one frame
+# the nominal column at tt: calibration, reset pass, a 64-row frame and four rows of the next
 column: all
-	signoff sim signoff/column.toml calibrate frame --corner tt
+	signoff sim signoff/column.toml frame --corner tt --samples 0
 
 # ten mismatch samples of the frame at the hot corners
 frame-mismatch: all

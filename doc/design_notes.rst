@@ -467,45 +467,230 @@ Comparator ramp too narrow at ff_hot
   ``make model-records`` then ended at all four corners.
 
 
+Comparator clock gated by the logic
+-----------------------------------
+
+- Failure: with the comparator's clock gated by the logic, so that it ran only while CAL was
+  high, the nominal ss_cold sample of the calibrate bench chose trim code -10 and read a dark row
+  of 73.1 nA (commit 18b78e7). With the free-running clock the same circuit chooses -9 and reads
+  40.1 nA (commit 781b192), both ``signoff sim`` of the calibrate bench (2026-12-26).
+- Cause: not found. The gated clock reaches the comparator about 2 ns after the logic's clock
+  (the gate, the bridge and the kit buffer), and at ss_cold, where the threshold already sits
+  41 nA off centre, the search then ends one code away. The gate also left the enable's margin
+  at the AND gate untimed by the flow, which infers no clock gating check at a gate that drives
+  only a port.
+- Fix: the comparator keeps the free-running clock and its own gating by EN, at the cost of the
+  clock's edges in every run. With no clock edge in the plain benches, the trapezoidal rule also
+  rang at the held IOUT, so the gated clock had needed Gear in every column bench.
+
+Logic's row lines without their buffers
+---------------------------------------
+
+- Failure: with the logic's row lines, SAMPLE and DONE taken from its bridges without the kit
+  buffer, ss_cold sample 3 of the calibrate bench stopped on d_cosim's "time reversal ... in
+  Icarus Shim VPI" at 3.25 us (``signoff sim`` of the calibrate bench at the four corners with
+  ten samples, commit 781b192, 2026-12-26). The other 43 runs ended.
+- Cause: d_cosim cannot take back a step of the Icarus simulation. When ngspice abandons an
+  analog step that ended after a logic event, the logic is already ahead, and the shim prints the
+  error. Whether that happens depends on the whole circuit and its mismatch draw, which the
+  buffers and the DAC's units both change.
+- Fix: the row lines, SAMPLE and DONE keep their buffers, and all 44 calibrate runs and the
+  frame's three end. {BUFFER_RUN} The hazard itself remains in every bench that runs the logic,
+  and the design notes on ``xtrtol`` and on ``reltol`` record how a looser step control brings it
+  out.
+
+Trapezoidal ringing in the settle bench
+---------------------------------------
+
+- Failure: at the slow corners IOUT alternated by about 0.5 uA at every time point for about
+  48 ns after each rising RSTMODE, and ``output_excursion`` read the ringing (review finding E9).
+- Cause: the trapezoidal rule does not damp a stiff pole, and the mode edges excite one at the
+  output. A Gear run of the same deck decays smoothly.
+- Fix: the settle bench integrates with Gear, in the pixel and subtractor configurations too. The
+  other benches keep the trapezoidal rule, because they take their figures at a clock edge, where
+  the clock's breakpoint restarts the integration, or from the next row select on, about 350 ns
+  after the ringing has died. {SETTLE_FIGURES}
+
 CI over its aim
 ---------------
 
-- Failure: CI took 71 to 75 minutes on 8 cores (CI runs of commits c7985f5 and e5bc142) against the
-  plan's 30. Signoff runs the column's 44 calibrate runs, about 5 minutes each, before its three
-  frame runs at tt, about 38 minutes each, and the frame runs end last.
-- Cause: either bench costs about 40 s of one core per simulated microsecond, against the plan's
-  24 s for calibrate (5 us in 2 minutes) and 12 s for the frame (50 us in 10 minutes). The whole
-  column is 4839 circuit equations, and device evaluation took 70% of the analysis time (ngspice's
-  rusage over the first 2 us of the calibrate deck at tt). ngspice also lowers its truncation-error
-  factor trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, as the logic's
-  bridges are, so every step of the analog blocks was held to a truncation error seven times
-  smaller than SPICE's default for analog circuits allows.
-- Fix tried, and not kept: the calibrate and frame decks set ``xtrtol=7``. Hand copies of the decks
-  of the CI run of commit 40e0e91, run with signoff's start-up file, 3 to 8 at a time on 8 cores
-  (2026-12-25):
+- Failure: CI took 71 to 75 minutes on 8 cores (CI runs of commits c7985f5 and e5bc142) and 54
+  minutes in that of commit 78f2eb1, against the plan's 30. The clean-clone CI of commit 1028375
+  used about 530 minutes of CPU, which is three to four hours on a 2-core machine, longer than
+  CI's 120 minutes.
+- Cause: the column benches simulate the whole column, 4839 circuit equations (4223 in the plain
+  benches, which drive the rows themselves), and device evaluation took 70% of the analysis time
+  (ngspice's rusage over the first 2 us of the calibrate deck at tt). Of the 4839, the 60 rows
+  that the calibrate bench never reads and the trim DAC's 230 transistors account for more than
+  half. ngspice also lowers its truncation-error factor trtol from
+  7 to 1 for the whole circuit once it holds an XSPICE device, as the logic's bridges are.
+- Fix tried, and not kept: the calibrate and frame decks set ``xtrtol=7``. The CI run of that
+  change (commit c2175ae, clean clone beside ``../shared``, empty HOME, 2026-12-25) took 47
+  minutes and failed: 17 of the 22 calibrate runs at ss_cold and ss_hot stopped with d_cosim's
+  "time reversal ... in Icarus Shim VPI". Hand copies of the decks had cut the calibrate and
+  frame runs by a third at tt and ff_hot, with dark rows moved by up to 1.6 nA.
+- Fixes tried, and not kept: the comparator's clock gated by the logic, and the logic's row lines
+  without their buffers (the two notes above).
+- Fix: fewer equations, with the same corners, samples, rows and accuracy settings.
 
-  - calibrate at tt, ff_hot and tt sample 1: 9408 to 9858 accepted steps against 15142 to 15446,
-    210 to 241 s against 306 to 320 s, the same trim codes, and dark rows moved by -1.58, -0.17 and
-    -0.81 nA (34.51 to 32.93, -14.59 to -14.76 and 45.07 to 44.26 nA). The full-scale reads moved
-    by less than 0.5 nA.
-  - A reference run at trtol 1 with half the time step (1 ns) and a tenth of reltol (1e-5) moved
-    the same dark rows by +2.24 nA at ff_hot and +0.40 nA at sample 1, and at tt chose trim code 0
-    rather than -1 (dark row 1.1 against 34.5 nA): the nominal tt column sits at a decision
-    threshold.
-  - frame at tt sample 1: 1355 s against 2013 s, worst dark row 52.95 against 54.23 nA, mean dark
-    row 31.15 against 31.47 nA, least full-scale row 4.925 against 4.919 uA.
-  - Also tried on top of ``xtrtol=7``: a 4 ns step cap moved the ff_hot dark row by 17.3 nA, and
-    Gear integration moved it by 3.4 nA and moved sample 1's trim code by one.
+  - The trim DAC's unit groups (the 128-unit reference diode, the 4 units of its bias and cascode,
+    and the 2 to 32 units of each bit) and the comparator's two diode groups are each one device
+    with ``mult``. The kit draws the threshold mismatch of such a device with its sigma divided by
+    the square root of mult times W times L, which is the spread of that many units in parallel,
+    and ``m`` multiplies its current. When the DAC is drawn in units, LVS merges the parallel
+    units into the same device.
+  - The rows that a bench never reads are one off-pixel load, ``pixel_rows``, which
+    ``spice/pixel_rows.py`` types out from the drawn pixel's extraction with every device and
+    capacitance multiplied by the number of rows. Its row lines are driven by one driver as strong
+    as theirs together, with all their wire. ``column_lumped`` keeps rows 0 to 3 as pixels and
+    serves the calibrate bench and the plain benches. The frame keeps all 64 rows.
 
-  The CI run of that change (commit c2175ae, clean clone beside ``../shared``, empty HOME,
-  2026-12-25) took 47 minutes, signoff 2664 s, and failed: 17 of the 22 calibrate runs at ss_cold
-  and ss_hot stopped with d_cosim's "time reversal ... in Icarus Shim VPI" (its message: the XSPICE
-  time had fallen behind the time that the Icarus shim had already reached). None of the 22 runs at
-  tt and ff_hot stopped, nor the frame's three runs at tt (worst dark rows 52.95, 26.96 and 33.19 nA).
-  The hand runs above had not tried a slow corner. The same error had stopped one calibrate
-  run in four at reltol 1e-3 (frame bench over its time-out, above).
-- State: the decks are back at the trtol of 1 that ngspice sets with XSPICE devices, and CI stays
-  over its aim: 54 minutes in the CI run of commit 78f2eb1 (frame runs of 26 to 28 minutes), 71 in
-  that of e5bc142, with the same benches. Cutting it further needs fewer simulated microseconds
-  of the whole column, which the logic's timing sets (a 3 us power-on hold, a 19.2 us reset pass
-  and a 32 us frame), or fewer equations, and neither was tried.
+  CPU of one ``signoff sim signoff/column.toml BENCH --corner tt --samples 0`` (user time, its
+  extraction included), at commit 1028375 with up to seven other runs on the 8 cores and at
+  commit 781b192 with at most two others (2026-12-26). Runs a CI is the number of runs of the
+  bench in one ``.ci/run``, the cell configurations and the planted faults included.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - bench
+       - simulated
+       - equations, before and after
+       - CPU s, before
+       - CPU s, after
+       - runs a CI
+     * - calibrate
+       - 7.65 us
+       - 4839, 2031
+       - 206
+       - 62
+       - 44
+     * - frame
+       - 57.6 us
+       - 4839, 3447
+       - 1910
+       - 925
+       - 3
+     * - model
+       - ten decks
+       - 2003 in its column decks
+       - 460
+       - 232
+       - 4
+     * - transfer
+       - 6.0 us
+       - 4223, 2003
+       - 122
+       - 30
+       - 16, of which 4 in the model bench
+     * - dim
+       - 11.7 us in three runs
+       - 4223, 2003
+       - 202
+       - 62
+       - 4
+     * - settle
+       - 4.15 us
+       - 4223, 2003
+       - 67
+       - 25
+       - 12
+     * - power
+       - 3.1 us
+       - 4223, 2003
+       - 50
+       - 19
+       - 1
+     * - trim
+       - 2.0 us
+       - 4219, 1999
+       - 31
+       - 13
+       - 4
+     * - noise
+       - operating point and ``.noise``
+       - 4220, 2000
+       - 5.3
+       - 4.0
+       - 4
+     * - loop
+       - ``.ac``
+       - 791, 791
+       - 2.4
+       - 3.0
+       - 12
+
+  The figures of the nominal sample move by less than their resolution, at tt and ss_cold
+  (``signoff sim`` of each bench at commits 1028375 and 781b192, 2026-12-26):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - figure
+       - tt, before
+       - tt, after
+       - ss_cold, before
+       - ss_cold, after
+     * - settle ``t_settle_ns``
+       - 54.935
+       - 54.897
+       - 59.133
+       - 59.132
+     * - transfer ``iout_fs_ua``
+       - 5.1471
+       - 5.1473
+       - 5.0374
+       - 5.0374
+     * - trim ``offset_before_trim_na``
+       - -1.750
+       - -1.750
+       - -263.79
+       - -263.79
+     * - trim ``range_min_na``
+       - 1034.4
+       - 1034.3
+       - 1035.7
+       - 1035.7
+     * - calibrate ``trim_code``, ``dark_row_na``
+       - -1, 34.51
+       - -1, 32.87
+       - -9, 40.99
+       - -9, 40.12
+     * - calibrate ``fs_read_ua``
+       - 5.0645
+       - 5.0639
+       - 4.9325
+       - 4.9317
+     * - dim ``t_settle_ns``
+       - 73.844
+       - 73.796
+       - 110.42
+       - 110.31
+     * - noise ``vn_gate_uv``
+       - 605.19
+       - 605.19
+       - 549.79
+       - 549.79
+     * - power ``column_uw``
+       - 74.246
+       - 74.247
+       -
+       -
+     * - frame ``dark_rows_max_na``, ``full_rows_min_ua``
+       - 34.02, 4.964
+       - 34.34, 4.963
+       -
+       -
+     * - model ``iout_mid_error_pct``
+       - 0.315
+       - 0.315
+       -
+       -
+
+  The settle bench's excursion moved from 2.99 to 2.20 uA at tt and from 0.70 to 0.58 uA at
+  ss_cold, because it now integrates with Gear (trapezoidal ringing in the settle bench, below).
+  The mismatch samples draw new values for every device that follows the DAC in the netlist,
+  because the DAC draws fewer numbers, so their figures differ from earlier runs by chance. The
+  model's comparator and step sigmas, taken over five seeds, moved from 13.7 to 11.8 nA and from
+  1.6 to 1.4 nA at tt for that reason.
+- State: {CI_STATE}
