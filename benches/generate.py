@@ -51,12 +51,6 @@ def idle_rows_lumped():
     return HEADER + "\n" + "\n".join(lines) + "\n"
 
 
-def photodiodes():
-    defaults = "\n".join(f".param iph{row}=0" for row in range(ROWS))
-    fixtures = "\n".join(f"xph{row} PD{row} 0 photocurrent iph={{iph{row}}}" for row in range(ROWS))
-    return HEADER + "\n" + defaults + "\n\n" + fixtures + "\n"
-
-
 def idle_rows():
     lines = []
     for row in range(DRIVEN, ROWS):
@@ -111,7 +105,7 @@ def scene_photodiodes(first=3, saturated=16):
 def main():
     folder = Path(__file__).parent / "generated"
     folder.mkdir(exist_ok=True)
-    for name, text in (("column_dut", column()), ("photodiodes", photodiodes()), ("idle_rows", idle_rows()),
+    for name, text in (("column_dut", column()), ("idle_rows", idle_rows()),
                        ("column_lumped_dut", column_lumped()), ("photodiodes_lumped", photodiodes_lumped()),
                        ("idle_rows_lumped", idle_rows_lumped()),
                        ("control_dut", control("control")), ("control4_dut", control4()),

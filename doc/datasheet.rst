@@ -203,14 +203,14 @@ Electrical characteristics
      - dim row (0.5 uA) after dark rows
      - 57.2
      - 73.8
-     - 110.4
+     - 110.3
      - ns
      - extracted, dim
    * - output excursion
      - beyond 0 to full scale, any instant
-     - 0.70
-     - 2.99
-     - 4.41
+     - 0.58
+     - 2.20
+     - 3.97
      - uA
      - extracted, settle
    * - calibration
@@ -223,8 +223,8 @@ Electrical characteristics
    * - offset before trim
      - dark row at code 0
      - -351.9
-     - -1.7
-     - 17.6
+     - -1.8
+     - 18.8
      - nA
      - extracted, trim
    * - trim step
@@ -244,29 +244,29 @@ Electrical characteristics
    * - dark offset after calibration
      - magnitude, worst of 10 samples
      - 
-     - 45.1
-     - 69.6
+     - 76.1
+     - 78.7
      - nA
      - extracted, calibrate
    * - dark row after calibration
      - mean and 3 sigma of 10 samples
-     - -108.7
+     - -88.2
      - 
-     - 128.2
+     - 134.5
      - nA
      - extracted, calibrate
    * - dark row in a frame
      - worst of 64 rows, 3 samples, tt
      - 
-     - 54.2
+     - 49.3
      - 
      - nA
      - extracted, frame
    * - column FPN after calibration
      - sigma
-     - 0.35
-     - 0.35
-     - 0.61
+     - 0.33
+     - 0.33
+     - 0.59
      - % of full scale
      - model
    * - pixel spread of the dark error
@@ -423,24 +423,25 @@ Limits not met
 These rows of our own, taken from the design review, are not met at every corner. They stand
 in ``signoff/pending`` with their attempts.
 
-- Dim row settling, 100 ns: 110.4 ns at ss_cold and 100.2 ns at ss_hot.
-- Output excursion, 1 uA: 2.99 uA at tt and 4.41 uA at ff_hot, a spike under 1 ns when RSTMODE
+- Dim row settling, 100 ns: 110.3 ns at ss_cold and 100.4 ns at ss_hot.
+- Output excursion, 1 uA: 2.20 uA at tt and 3.97 uA at ff_hot, a spike under 1 ns when RSTMODE
   rises after a bright row.
-- Dark row spread, 3 sigma within 100 nA: 128.2 nA at ss_cold and -108.7 nA at ff_hot.
+- Dark row spread, 3 sigma within 100 nA: 111.1 nA at tt, 134.5 nA at ss_cold and 103.6 nA at
+  ss_hot.
 - The stretch settling target, 50 ns, is missed at every corner (54.9 to 64.8 ns).
 
 Runs
 ----
 
-- Transistor and model figures: the CI run of commit 78f2eb1 (``.ci/run`` on a clean clone with
-  an empty HOME, 2026-12-25, 54 minutes on 8 cores, every configuration SIGNOFF PASS or OPEN),
-  which gave the same figures for every row as the CI run of commit e5bc142. The model's figures
-  are the same as those of ``make model-records JOBS=4`` at commit 86758d9.
+- Transistor and model figures: the CI run of commit 406a440 (``.ci/run`` on a clean clone with
+  an empty HOME, 2026-12-26, 33 minutes on 8 cores, every configuration SIGNOFF PASS or OPEN). Its
+  nominal figures repeat those of the CI run of commit 78f2eb1 within their resolution, and its
+  mismatch samples are a new draw. The model's parameters other than the comparator and step
+  sigmas are the same as those of ``make model-records JOBS=4`` at commit 86758d9.
 - Records: IBIAS 10% low (``signoff sim ... transfer --at ibias=4.5u`` at ss_hot), the dark bench
   and ``make scene-change``, all at commit f917acc, whose circuit and benches give the same
   figures as 78f2eb1 wherever both run them (the README gives their tables).
-- The plots: ``doc/plot_datasheet.py`` on the spec folder of the CI run of e5bc142, whose
-  figures the run of 78f2eb1 repeats.
+- The plots: ``doc/plot_datasheet.py`` on the spec folder of the CI run of commit 406a440.
 
 Every noise figure is an estimate from ``.noise`` at the read operating point, since ngspice has
 no periodic noise analysis; reset noise is the model's kT/C and is not in the readout noise.

@@ -495,9 +495,9 @@ Logic's row lines without their buffers
   error. Whether that happens depends on the whole circuit and its mismatch draw, which the
   buffers and the DAC's units both change.
 - Fix: the row lines, SAMPLE and DONE keep their buffers, and all 44 calibrate runs and the
-  frame's three end. {BUFFER_RUN} The hazard itself remains in every bench that runs the logic,
-  and the design notes on ``xtrtol`` and on ``reltol`` record how a looser step control brings it
-  out.
+  frame's three end in the CI run of commit 406a440. The hazard itself remains in every bench that
+  runs the logic, and the notes on ``xtrtol`` and on ``reltol`` record how a looser step control
+  brings it out.
 
 Trapezoidal ringing in the settle bench
 ---------------------------------------
@@ -509,7 +509,9 @@ Trapezoidal ringing in the settle bench
 - Fix: the settle bench integrates with Gear, in the pixel and subtractor configurations too. The
   other benches keep the trapezoidal rule, because they take their figures at a clock edge, where
   the clock's breakpoint restarts the integration, or from the next row select on, about 350 ns
-  after the ringing has died. {SETTLE_FIGURES}
+  after the ringing has died. In the CI run of commit 406a440 the excursion is 2.20, 0.58, 0.68
+  and 3.97 uA at tt, ss_cold, ss_hot and ff_hot, against 2.99, 0.70, 0.83 and 4.41 uA in the CI
+  run of commit 78f2eb1, and the settling times agree within 0.1 ns.
 
 CI over its aim
 ---------------
@@ -521,9 +523,10 @@ CI over its aim
 - Cause: the column benches simulate the whole column, 4839 circuit equations (4223 in the plain
   benches, which drive the rows themselves), and device evaluation took 70% of the analysis time
   (ngspice's rusage over the first 2 us of the calibrate deck at tt). Of the 4839, the 60 rows
-  that the calibrate bench never reads and the trim DAC's 230 transistors account for more than
-  half. ngspice also lowers its truncation-error factor trtol from
-  7 to 1 for the whole circuit once it holds an XSPICE device, as the logic's bridges are.
+  that the calibrate bench never reads and the repeated units of the trim DAC (230 transistors
+  in all) and of the comparator account for more than half. ngspice also lowers its
+  truncation-error factor trtol from 7 to 1 for the whole circuit once it holds an XSPICE device,
+  as the logic's bridges are.
 - Fix tried, and not kept: the calibrate and frame decks set ``xtrtol=7``. The CI run of that
   change (commit c2175ae, clean clone beside ``../shared``, empty HOME, 2026-12-25) took 47
   minutes and failed: 17 of the 22 calibrate runs at ss_cold and ss_hot stopped with d_cosim's
@@ -545,10 +548,16 @@ CI over its aim
     as theirs together, with all their wire. ``column_lumped`` keeps rows 0 to 3 as pixels and
     serves the calibrate bench and the plain benches. The frame keeps all 64 rows.
 
+  A shorter power-on hold was not tried, because it needs bias filters that charge faster, a
+  change to the drawn bias cell.
+
   CPU of one ``signoff sim signoff/column.toml BENCH --corner tt --samples 0`` (user time, its
-  extraction included), at commit 1028375 with up to seven other runs on the 8 cores and at
-  commit 781b192 with at most two others (2026-12-26). Runs a CI is the number of runs of the
-  bench in one ``.ci/run``, the cell configurations and the planted faults included.
+  extraction included, 2026-12-26): before, at commit 1028375 with up to seven other runs on the
+  8 cores; after, at commit 406a440 for calibrate (with one other run) and the frame (alone, as
+  ``make column`` runs it), and at commit 781b192, whose other benches are the same, with at most
+  two others. Runs a CI is the number of runs of the bench in one ``.ci/run``, the cell
+  configurations and the planted faults included. Every bench already saved only the nodes that
+  its figures use.
 
   .. list-table::
      :header-rows: 1
@@ -561,15 +570,15 @@ CI over its aim
        - runs a CI
      * - calibrate
        - 7.65 us
-       - 4839, 2031
+       - 4839, 2383
        - 206
-       - 62
+       - 82
        - 44
      * - frame
        - 57.6 us
-       - 4839, 3447
+       - 4839, 3799
        - 1910
-       - 925
+       - 1282
        - 3
      * - model
        - ten decks
@@ -621,7 +630,8 @@ CI over its aim
        - 12
 
   The figures of the nominal sample move by less than their resolution, at tt and ss_cold
-  (``signoff sim`` of each bench at commits 1028375 and 781b192, 2026-12-26):
+  (before: ``signoff sim`` of each bench at commit 1028375, 2026-12-26; after: the CI run of
+  commit 406a440, and ``signoff sim`` of the frame's nominal sample at that commit):
 
   .. list-table::
      :header-rows: 1
@@ -653,17 +663,17 @@ CI over its aim
        - 1035.7
      * - calibrate ``trim_code``, ``dark_row_na``
        - -1, 34.51
-       - -1, 32.87
+       - -1, 32.94
        - -9, 40.99
-       - -9, 40.12
+       - -9, 40.07
      * - calibrate ``fs_read_ua``
        - 5.0645
-       - 5.0639
+       - 5.0642
        - 4.9325
-       - 4.9317
+       - 4.9320
      * - dim ``t_settle_ns``
        - 73.844
-       - 73.796
+       - 73.80
        - 110.42
        - 110.31
      * - noise ``vn_gate_uv``
@@ -678,7 +688,7 @@ CI over its aim
        -
      * - frame ``dark_rows_max_na``, ``full_rows_min_ua``
        - 34.02, 4.964
-       - 34.34, 4.963
+       - 35.19, 4.963
        -
        -
      * - model ``iout_mid_error_pct``
@@ -688,9 +698,17 @@ CI over its aim
        -
 
   The settle bench's excursion moved from 2.99 to 2.20 uA at tt and from 0.70 to 0.58 uA at
-  ss_cold, because it now integrates with Gear (trapezoidal ringing in the settle bench, below).
+  ss_cold, because it now integrates with Gear (trapezoidal ringing in the settle bench, above).
   The mismatch samples draw new values for every device that follows the DAC in the netlist,
-  because the DAC draws fewer numbers, so their figures differ from earlier runs by chance. The
+  because the DAC draws fewer numbers, so their figures differ from earlier runs by chance. In the
+  CI run of commit 406a440 the worst dark row of the ten samples is 76.1, 78.7, 52.6 and 51.4 nA
+  at tt, ss_cold, ss_hot and ff_hot (45.1, 59.4, 50.3 and 69.6 nA in that of 78f2eb1), and the
+  frame's worst of three samples at tt is 49.3 nA (54.2 nA). The sigma of the ten dark rows is 28,
+  31, 27 and 26 nA (24, 33, 27 and 30 nA), so the draw moved the means more than the spread. The
   model's comparator and step sigmas, taken over five seeds, moved from 13.7 to 11.8 nA and from
-  1.6 to 1.4 nA at tt for that reason.
-- State: {CI_STATE}
+  1.6 to 1.4 nA at tt for the same reason.
+- State: the clean-clone CI run of commit 406a440 (beside ``../shared``, empty HOME, 2026-12-26)
+  used 160 minutes of CPU (9591 s of user time, 54 s of system time) and took 33 minutes on 8
+  cores, of which ``signoff run`` took 1998 s. The column ended SIGNOFF OPEN with only its pending
+  rows failing, and the four cells SIGNOFF PASS. Signoff takes its runs in the order of the rows,
+  so the frame's three runs, the longest, start after the 44 calibrate runs and end last.

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was built. Each finding is listed with 
 breaks the plan, its severity, the fix and the run or test that covers it. R1 to R11 came from the
 review of the plan, and C1 to C3 from a second reading of the plan and the specification, checked
 against the first-cut transistors. D1 to D7 came from the review of the first cut after its
-sign-off run, and V1 to V5 from the review of the revised plan.
+sign-off run, and V1 to V5 from the review of the revised plan. E9 comes from the review of the
+drawn column, whose other findings are not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -86,8 +87,10 @@ sign-off run, and V1 to V5 from the review of the revised plan.
    * - R11
      - The benches need 150 to 210 CPU minutes over four corners.
      - medium
-     - Bounded simulated times, one thread a run, run times recorded.
-     - CI run time in the README
+     - Bounded simulated times, one thread a run, run times recorded. The trim DAC's and the
+       comparator's unit groups are one device each, and the rows a bench never reads are one
+       off-pixel load.
+     - CI run time and CPU in the README, CPU of each bench in the design notes
    * - C1
      - The all-row reset loads COL with 64 gates. Releasing it leaves row 0 up to 1 uA off, and
        the search trims an error that later single-row resets do not have.
@@ -196,3 +199,10 @@ sign-off run, and V1 to V5 from the review of the revised plan.
      - medium
      - A pfet_01v8_lvt bypass MBY from X to COL in reset.
      - ``transfer`` bench's ``reset_error_mv`` at ss_cold, ``make crossings``
+   * - E9
+     - At the slow corners IOUT alternates by about 0.5 uA at every time point for about 48 ns
+       after each rising RSTMODE, trapezoidal ringing that ``output_excursion`` reads.
+     - medium
+     - The settle bench integrates with Gear. The other benches read at a clock edge or from
+       the next row select on, after the ringing has died.
+     - ``settle`` bench (row ``output_excursion``)

@@ -27,30 +27,29 @@ then the row sequence (five 100 ns clocks a row, Iout valid 100 ns after row sel
 
 ## Results
 
-Figures from the CI run of commit 78f2eb1 (`.ci/run` on a clean clone beside `../shared` with an
-empty HOME, 2026-12-25, 54 minutes on 8 cores, exit 0), the same for every row as the CI run of
-commit e5bc142. The column's benches simulate the four drawn cells as extracted and the trim DAC,
-the comparator and the readout's gates as schematics. Signoff's own table marks each row "on the
-schematic", and its note names those blocks as simulated with no layout extracted. Where a row
-has mismatch samples, the worst sample of the corner is given. The CI run of commit c7985f5 gave
-the same figures for every row but the model's, whose bench stopped at ff_hot there (design
-notes, comparator ramp too narrow at ff_hot).
+Figures from the CI run of commit 406a440 (`.ci/run` on a clean clone beside `../shared` with an
+empty HOME, 2026-12-26, 33 minutes on 8 cores and 160 minutes of CPU, exit 0). The column's
+benches simulate the four drawn cells as extracted and the trim DAC, the comparator and the
+readout's gates as schematics. Signoff's own table marks each row "on the schematic", and its
+note names those blocks as simulated with no layout extracted. Where a row has mismatch samples,
+the worst sample of the corner is given. The samples are a new draw since the trim DAC's units
+became one device each (design notes, CI over its aim).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
 | settling, dark to full scale | at most 100 ns | 54.9 | 59.1 | 64.8 | 57.3 | met |
 | settling, stretch | at most 50 ns | 54.9 | 59.1 | 64.8 | 57.3 | missed (stretch, gates nothing), pending |
 | cal_clocks | at most 20 clocks | 18 | 18 | 18 | 18 | met |
-| dark_offset, 10 samples | at most 100 nA | 45.1 | 59.4 | 50.3 | 69.6 | met |
-| offset_before_trim | printed, nA | -1.7 | -263.8 | -351.9 | 17.6 | printed |
-| trim_range | at least 600 nA | 1034 | 1036 | 1013 | 1028 | met |
+| dark_offset, 10 samples | at most 100 nA | 76.1 | 78.7 | 52.6 | 51.4 | met |
+| offset_before_trim | printed, nA | -1.8 | -263.8 | -351.9 | 18.8 | printed |
+| trim_range | at least 600 nA | 1034 | 1036 | 1013 | 1030 | met |
 | full_scale | at least 4.0 uA | 5.15 | 5.04 | 4.47 | 5.08 | met |
 | noise | at most 1000 uV rms | 605 | 550 | 579 | 655 | met |
 | power | at most 180 uW, tt | 74.2 | | | | met |
-| model_agreement, model against transistors | at most 3% | 0.32 | 1.64 | 1.98 | 0.75 | met |
-| fpn_stretch, model | at most 0.7% of full scale | 0.35 | 0.48 | 0.46 | 0.61 | met (stretch) |
+| model_agreement, model against transistors | at most 3% | 0.32 | 1.64 | 1.98 | 0.72 | met |
+| fpn_stretch, model | at most 0.7% of full scale | 0.33 | 0.45 | 0.45 | 0.59 | met (stretch) |
 | function_corners | at least 4.0 uA | 5.06 | 4.93 | 4.33 | 5.23 | met |
-| function_frame, 3 samples | at most 100 nA, tt | 54.2 | | | | met |
+| function_frame, 3 samples | at most 100 nA, tt | 49.3 | | | | met |
 | loop_stability | at least 60 deg | 68.4 | 73.1 | 73.1 | 65.5 | met |
 | logic_bench, failures | 0 | 0 | | | | met |
 | logic_reset, unknown outputs | 0 | 0 | | | | met |
@@ -58,9 +57,9 @@ notes, comparator ramp too narrow at ff_hot).
 | flow_hold_slack | at least 0 ns | 0.25 | | | | met |
 | flow_violations | 0 | 0 | | | | met |
 | noise_dark (project row) | at most 1000 uV rms | 298 | 287 | 368 | 322 | met |
-| dark_spread, mean and 3 sigma of 10 samples (project row) | within 100 nA | 89.7 | 128.2 | 89.3 | -108.7 | missed at ss_cold and ff_hot, pending |
-| dim_after_dark (project row) | at most 100 ns | 73.8 | 110.4 | 100.2 | 57.2 | missed at ss_cold and ss_hot, pending |
-| output_excursion (project row) | at most 1 uA | 2.99 | 0.70 | 0.83 | 4.41 | missed at tt and ff_hot, pending |
+| dark_spread, mean and 3 sigma of 10 samples (project row) | within 100 nA | 111.1 | 134.5 | 103.6 | -88.2 | missed at tt, ss_cold and ss_hot, pending |
+| dim_after_dark (project row) | at most 100 ns | 73.8 | 110.3 | 100.4 | 57.2 | missed at ss_cold and ss_hot, pending |
+| output_excursion (project row) | at most 1 uA | 2.20 | 0.58 | 0.68 | 3.97 | missed at tt and ff_hot, pending |
 
 The dark_spread figures are the outer end of the mean plus or minus three sigma of the ten
 samples' dark rows, as signoff judges them. The column ended SIGNOFF OPEN: every other item
@@ -69,7 +68,9 @@ passed in all five configurations. The transfer bench's reset error at ss_cold, 
 the reset reaches its level there (review V5), is 0.16 mV. The three missed project rows and their
 attempts are in `signoff/pending` and `doc/design_notes.rst`, as is the stretch settling row. The
 logic bench also prints two departures of the start-up timing from the plan, apart from its
-failures; they are listed in `signoff/pending` too.
+failures; they are listed in `signoff/pending` too. The settle bench integrates with Gear, so the
+output excursion no longer reads the trapezoidal rule's ringing (design notes, trapezoidal ringing
+in the settle bench).
 
 ### Drawn cells
 
@@ -213,6 +214,9 @@ of them on KLU); their worst dark rows read the same to within 0.2 nA.
 | readout | hand-written SPICE | `spice/readout.spice` |
 | pixel_column | SPICE typed out by `spice/pixel_column.py` | `spice/pixel_column.spice` |
 | column | hand-written SPICE | `spice/column.spice` |
+| pixel_rows, off-pixel load | SPICE typed out at build time by `spice/pixel_rows.py` from the extracted pixel | `build/lumped/pixel_rows.spice` |
+| pixel_column_lumped | SPICE typed out by `spice/pixel_column.py lumped` | `spice/pixel_column_lumped.spice` |
+| column_lumped | hand-written SPICE | `spice/column_lumped.spice` |
 | column_ctrl | SystemVerilog | `rtl/column_ctrl.sv` |
 | logic testbench and reset test | SystemVerilog, run by Python | `verif/` |
 | flow of column_ctrl | OpenROAD-flow-scripts configuration and script | `flow/` |
@@ -328,6 +332,12 @@ trim DAC, the comparator, the readout's delay and gate cells and the wires betwe
 cells as schematics with estimated wire loads. The extracted pixel tile carries its own stretch of
 the column line, so the column has no separate wire estimate.
 
+The calibrate bench and the plain benches read only rows 0 to 3, so they simulate
+`column_lumped`, in which the other 60 rows are one off-pixel load. `pixel_rows` is the drawn
+pixel's extracted devices and wiring with every device multiplied by the number of rows (`m`, and
+`mult` so that the kit draws the mismatch of that many devices), and its row lines are driven by
+one driver as strong as all of theirs. The frame bench keeps all 64 pixels.
+
 The first-cut schematics were laid out from device lists by short placement scripts that are not
 part of the project. The `.sch` files are the sources from here on and are edited in xschem.
 
@@ -387,7 +397,7 @@ The project needs the `signoff` command, which is installed on the machine with 
 ngspice, xschem, Icarus Verilog, Magic, KLayout and OpenROAD-flow-scripts. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ```
-make column      # the whole column at tt: calibration, reset pass, a 64-row frame and four rows of the next
+make column      # the nominal column at tt: calibration, reset pass, a 64-row frame and four rows of the next
 make test        # netlists, logic, the Python packages of requirements.txt and the measurement tests
 make gds         # the drawn cells' GDS, from layout/*.tcl
 make plots       # a PNG of each drawn cell in doc/plots/
@@ -400,6 +410,9 @@ make flow        # column_ctrl through the stock OpenROAD flow, in build/flow-wo
 make model-records  # the model bench at the four corners, then the model's records
 ```
 
+`make column` runs the frame bench's nominal sample at tt, which calibrates the column, gives
+every row its reset and reads a 64-row frame, and prints its figures after about 22 minutes on
+one core (1289 s at commit 406a440, 2026-12-26, with one short run beside it).
 `make frame-mismatch`, `make crossings`, `make scene-change` and `make model-records` run outside CI on two cores
 (`JOBS=4` gives more), and their results are recorded in this file.
 
@@ -410,15 +423,15 @@ at 3 us.
 `.ci/run` installs the Python packages, runs `make test`, then `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`.
 
-`.ci/run` runs the five configurations side by side. On a clean clone of commit 78f2eb1 beside
-`../shared` with an empty HOME (2026-12-25) it took 54 minutes on 8 cores, of which `signoff run`
-took 3206 s: the four cell configurations ended SIGNOFF PASS within about 4 minutes, signoff
-started the column's three frame runs at tt 23 minutes in, after its 44 calibrate runs, and those
-frame runs, 26 to 28 minutes each on one thread, set the length. The same benches took 71 minutes
-in the CI run of commit e5bc142, whose frame runs took about 40 minutes each. The plan aims at 30
-minutes and the limit is 100, so CI is over the aim by the frame runs. ngspice's looser
-truncation-error factor cut the calibrate and frame runs by a third but stopped most calibrate
-runs at the slow corners, so it was not kept (design notes, CI over its aim).
+`.ci/run` runs the five configurations side by side. On a clean clone of commit 406a440 beside
+`../shared` with an empty HOME (2026-12-26) it took 33 minutes on 8 cores and 160 minutes of CPU
+(9591 s of user time and 54 s of system time, measured on the whole of `.ci/run`), of which
+`signoff run` took 1998 s. The four cell configurations ended SIGNOFF PASS within about 5 minutes.
+Signoff takes the column's runs in the order of its rows, so the frame's three runs at tt, about
+20 minutes each on one thread, start after the 44 calibrate runs and set the length. On a 2-core
+machine the same CPU would take at least 80 minutes, an estimate that no run has checked. The design notes (CI over its aim) give the CPU of
+each bench before and after the trim DAC's units became one device each and the rows that a
+bench never reads became one off-pixel load.
 
 ## Documents
 
