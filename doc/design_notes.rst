@@ -530,8 +530,9 @@ CI over its aim
 - Fix tried, and not kept: the calibrate and frame decks set ``xtrtol=7``. The CI run of that
   change (commit c2175ae, clean clone beside ``../shared``, empty HOME, 2026-12-25) took 47
   minutes and failed: 17 of the 22 calibrate runs at ss_cold and ss_hot stopped with d_cosim's
-  "time reversal ... in Icarus Shim VPI". Hand copies of the decks had cut the calibrate and
-  frame runs by a third at tt and ff_hot, with dark rows moved by up to 1.6 nA.
+  "time reversal ... in Icarus Shim VPI". Hand copies of the decks of the CI run of commit
+  40e0e91 had cut the calibrate and frame runs by a third at tt and ff_hot, with dark rows moved
+  by up to 1.6 nA.
 - Fixes tried, and not kept: the comparator's clock gated by the logic, and the logic's row lines
   without their buffers (the two notes above).
 - Fix: fewer equations, with the same corners, samples, rows and accuracy settings.

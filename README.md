@@ -429,9 +429,9 @@ configuration in `signoff/` and prints `signoff/pending`.
 `signoff run` took 1998 s. The four cell configurations ended SIGNOFF PASS within about 5 minutes.
 Signoff takes the column's runs in the order of its rows, so the frame's three runs at tt, about
 20 minutes each on one thread, start after the 44 calibrate runs and set the length. On a 2-core
-machine the same CPU would take at least 80 minutes, an estimate that no run has checked. The design notes (CI over its aim) give the CPU of
-each bench before and after the trim DAC's units became one device each and the rows that a
-bench never reads became one off-pixel load.
+machine the same CPU would take at least 80 minutes, an estimate that no run has checked. The
+design notes (CI over its aim) give the CPU of each bench before and after the trim DAC's units
+became one device each and the rows that a bench never reads became one off-pixel load.
 
 ## Documents
 
