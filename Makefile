@@ -8,7 +8,7 @@ PYTHON ?= python3
 JOBS ?= 2
 CROSSINGS := ss_0c_1v62_rc_low,ff_70c_1v62_rc_low,ff_0c_1v98_rc_low,ff_70c_1v98_rc_high,ss_70c_1v62_rc_low
 
-.PHONY: all netlists gds plots column test clean frame-mismatch crossings noise-terms scene-change logic flow model-records datasheet-plots
+.PHONY: all netlists gds plots column test clean frame-mismatch calibrate-30 crossings noise-terms scene-change logic flow model-records datasheet-plots
 
 all: netlists gds spice/pixel_column.spice spice/pixel_column_lumped.spice build/rtl/column_ctrl.vvp build/rtl/row_decoder.vvp build/rtl/control.vvp build/rtl/control4.vvp benches/fixtures/control.spice benches/fixtures/control4.spice benches/generated/column_dut.spice
 
@@ -102,19 +102,28 @@ frame-mismatch: all
 	  --out build/frame-mismatch > build/frame-mismatch.log 2>&1; \
 	  status=$$?; cat build/frame-mismatch.log; exit $$status
 
+# thirty mismatch samples of the calibration at the slow-cold and fast-hot corners, on seeds apart
+# from the ones that CI runs
+SEED ?= 7001
+calibrate-30: all
+	@mkdir -p build
+	signoff sim signoff/column.toml calibrate --corner ss_cold,ff_hot --samples 30 --seed $(SEED) -j $(JOBS) \
+	  --out build/calibrate-30 > build/calibrate-30.log 2>&1; \
+	  status=$$?; cat build/calibrate-30.log; exit $$status
+
 # each block's shortest bench at the crossings of crossings/column.toml
 crossings: all
 	@mkdir -p build
-	signoff sim crossings/column.toml transfer trim loop settle noise calibrate --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+	signoff sim crossings/column.toml transfer trim loop settle noise headroom calibrate --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 	  --out build/crossings > build/crossings.log 2>&1; \
 	  status=$$?; cat build/crossings.log; exit $$status
 
 # the noise bench's terms by device and by budget line, on the schematic, for the design notes
 CORNER ?= tt
 noise-terms: all
-	signoff sim studies/column.toml noise_terms --corner $(CORNER) --schematic --out build/noise-terms
-	$(PYTHON) -m column_readout.noise_terms build/noise-terms/spec/noise_terms/$(CORNER)/run.log --rows 16
-	$(PYTHON) -m column_readout.noise_terms --budget build/noise-terms/spec/noise_terms/$(CORNER)/run.log
+	signoff sim signoff/column.toml noise --corner $(CORNER) --schematic --out build/noise-terms
+	$(PYTHON) -m column_readout.noise_terms build/noise-terms/spec/noise/$(CORNER) --rows 16
+	$(PYTHON) -m column_readout.noise_terms --budget build/noise-terms/spec/noise/$(CORNER)
 
 
 # a row's error when 16 overexposed rows go dark between its reset and its read

@@ -2,6 +2,7 @@ Start-up calibration of the whole column with its logic, then four rows read
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/column_lumped.spice
+.include fixtures/next_stage.spice
 .include fixtures/photodiode.spice
 .include fixtures/row_driver.spice
 .include fixtures/control4.spice
@@ -18,7 +19,8 @@ Start-up calibration of the whole column with its logic, then four rows read
 * Every node starts at 0 V and the supplies ramp up.
 vdd VDD 0 pwl(0 0 100n {vdd})
 vdig VDIG 0 pwl(0 0 100n {vdd})
-ibias IBIAS 0 pwl(0 0 100n 5u)
+.param ibias=5u
+ibias IBIAS 0 pwl(0 0 100n {ibias})
 
 * CLOCK AND RESET
 * The power-on reset holds the logic for 2.9 us after the supply is up, the shortest hold that the
@@ -41,16 +43,24 @@ xph3 PD3 0 photocurrent iph=4.1n ton=5850n toff=1
 xph_others PD_OTHERS 0 photocurrent iph=0 rows=60
 
 * NEXT STAGE
-* Held at the diode's own voltage, so an offset of either sign is read.
-vhold IOUT_HOLD 0 {vdd - 0.8}
-vmeas IOUT_HOLD IOUT 0
+* A row that pushes current cannot flow into the diode. It goes to the clamp on S instead, so the
+* signed output is the diode's current less the clamp's.
+vmeas IOUT_LOAD IOUT 0
+xnext IOUT_LOAD VDD 0 next_stage
+
+* CLAMP RETURN
+* The clamp on S returns through its own pin, so that a row that pushes current is read.
+vclamp CLAMP 0 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vmeas) v(CLK) v(RST_N) v(DONE) v(SAMPLE) v(PD3) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
+save i(vmeas) i(vclamp) v(xcol.xreadout.S) v(xcol.xreadout.VCM) v(CLK) v(RST_N) v(DONE) v(SAMPLE) v(PD3) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
 tran 2n 7650n uic
+let iout = i(vmeas) - i(vclamp)
+let clamp = i(vclamp)
+let lift = v(xcol.xreadout.S) - v(xcol.xreadout.VCM)
 meas tran bit5 find v(D5) at=5000n
 meas tran bit4 find v(D4) at=5000n
 meas tran bit3 find v(D3) at=5000n
@@ -62,11 +72,10 @@ meas tran pd_exposed_to find v(PD3) at=7550n
 let trim_code = -32 * (bit5 gt 0.9) + 16 * (bit4 gt 0.9) + 8 * (bit3 gt 0.9) + 4 * (bit2 gt 0.9) + 2 * (bit1 gt 0.9) + (bit0 gt 0.9)
 let fs_swing_mv = (pd_exposed_from - pd_exposed_to) * 1000
 print trim_code fs_swing_mv
-let iout = i(vmeas)
 let ck = v(CLK)
 let rst_n = v(RST_N)
 let done = v(DONE)
 let sample = v(SAMPLE)
-wrdata calibrate.dat iout ck rst_n done sample
+wrdata calibrate.dat iout clamp lift ck rst_n done sample
 .endc
 .end

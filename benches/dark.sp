@@ -16,8 +16,10 @@ Dark signal: a dark row read one frame after its reset
 .option klu
 
 * CONTROLS
+* Code -32 leaves both reads of row 0 positive whatever the offset, since a row that pushes current
+* reaches the next stage as nothing. The dark signal is the difference of the two reads.
 vcal cal_in 0 0
-vd5 d5_in 0 0
+vd5 d5_in 0 {vdd}
 vd4 d4_in 0 0
 vd3 d3_in 0 0
 vd2 d2_in 0 0
@@ -53,17 +55,23 @@ vsel2 sel_in2 0 0
 vrst2 rst_in2 0 0
 
 * NEXT STAGE
-* Held at the diode's own voltage, so an offset of either sign is read.
-vhold IOUT_HOLD 0 {vdd - 0.8}
-vmeas IOUT_HOLD IOUT 0
+* A row that pushes current cannot flow into the diode. It goes to the clamp on S instead, so the
+* signed output is the diode's current less the clamp's.
+vmeas IOUT_LOAD IOUT 0
+xnext IOUT_LOAD VNEXT 0 next_stage
+
+* CLAMP RETURN
+* The clamp on S returns through its own pin, so that a row that pushes current is read.
+vclamp CLAMP 0 0
 
 .control
 set num_threads=1
-save i(vmeas) v(PD0)
+save i(vmeas) i(vclamp) v(PD0)
 * Steps of up to 10 ns, since the column idles for most of the run.
 tran 1n 33750n 0 10n
-meas tran iout_after_reset find i(vmeas) at=1700n
-meas tran iout_after_frame find i(vmeas) at=33700n
+let iout = i(vmeas) - i(vclamp)
+meas tran iout_after_reset find iout at=1700n
+meas tran iout_after_frame find iout at=33700n
 meas tran pd_after_reset find v(PD0) at=2200n
 meas tran pd_before_read find v(PD0) at=33550n
 let dark_after_reset_na = iout_after_reset * 1e9

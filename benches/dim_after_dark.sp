@@ -21,13 +21,10 @@ Dim row after dark rows that push current into the next stage (review case C3)
 istrobe PD2 0 pwl(0 0 1700n 0 1701n {istrobe} 2500n {istrobe} 2501n 0)
 
 * NEGATIVE OFFSET
-* A trim left at the dark_offset row's limit on the negative side pushes 100 nA into IOUT. With
-* IOUT held at the diode's own voltage, so that an offset of either sign is seen, a first run
-* finds the DAC step and the code that trims the dark row, and a second reads the dark and dim
-* rows at that code. The third run frees IOUT and pushes that dark reading plus 100 nA.
-ipush VNEXT IOUT 0
-vhold HOLD 0 {vdd - 0.8}
-rhold HOLD IOUT 1
+* A trim left at the dark_offset row's limit on the negative side leaves the dark rows at -100 nA,
+* which the clamp on S takes. A first run finds the DAC step and the code that trims the dark row,
+* a second reads the dark and dim rows at that code, and a third moves the code up by the steps
+* that take the dark row to -100 nA.
 
 * CONTROLS
 * The first run steps the code from 0 to -32 after row 0's sample at 2705 ns.
@@ -78,22 +75,27 @@ vrstmode rstmode_in 0 pwl(0 0
 + 4250n 0 4252n {vdd} 4500n {vdd} 4502n 0)
 
 * NEXT STAGE
-* The real diode load, not a voltage source, so that IOUT is free to rise. Iout is the diode's own
-* current, without the displacement current of the wire estimate beside it.
+* The real diode load, so that IOUT is free to rise. Iout is the diode's own current, without the
+* displacement current of the wire estimate beside it, and the signed output is that current less
+* the clamp's.
 xnext IOUT VNEXT 0 next_stage
+
+* CLAMP RETURN
+* The clamp on S returns through its own pin, so that a row that pushes current is read.
+vclamp CLAMP 0 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save @m.xnext.xdiode.msky130_fd_pr__pfet_01v8[id] i(vhold) v(IOUT) v(SEL0) v(SEL2) v(PD2) v(VDD)
+save @m.xnext.xdiode.msky130_fd_pr__pfet_01v8[id] i(vclamp) v(IOUT) v(xcol.xreadout.S) v(SEL0) v(SEL2) v(PD2) v(VDD)
 * First run: row 1 read at code 0 and at -32, at its samples 100 ns after its selects at
 * 2105 ns and 3105 ns, give the DAC step; row 0 read at code 0 gives the code that trims it.
 tran 1n 3300n
-let idiode = @m.xnext.xdiode.msky130_fd_pr__pfet_01v8[id] - i(vhold)
-meas tran dark_code0 find idiode at=2705n
-meas tran row1_code0 find idiode at=2205n
-meas tran row1_code_low find idiode at=3205n
+let signed = @m.xnext.xdiode.msky130_fd_pr__pfet_01v8[id] - i(vclamp)
+meas tran dark_code0 find signed at=2705n
+meas tran row1_code0 find signed at=2205n
+meas tran row1_code_low find signed at=3205n
 let step_na = (row1_code0 - row1_code_low) / 32 * 1e9
 let trim = floor(-dark_code0 * 1e9 / step_na + 0.5)
 let trim = trim - (trim - 31) * (trim gt 31) - (trim + 32) * (trim lt -32)
@@ -113,31 +115,47 @@ alter vd3 dc = $&level3
 alter vd2 dc = $&level2
 alter vd1 dc = $&level1
 alter vd0 dc = $&level0
-* Second run, IOUT held, at the trimmed code: the dark read of row 0 at its sample, 100 ns after
-* its select at 2605 ns, and the dim row's read at its sample, 100 ns after its select at 3605 ns.
+* Second run, at the trimmed code: the dark read of row 0 at its sample, 100 ns after its select
+* at 2605 ns, and the dim row's read at its sample, 100 ns after its select at 3605 ns.
 tran 1n 3750n
-let idiode = @m.xnext.xdiode.msky130_fd_pr__pfet_01v8[id] - i(vhold)
-meas tran dark_trimmed find idiode at=2705n
-meas tran dim_alone find idiode at=3705n
+let signed = @m.xnext.xdiode.msky130_fd_pr__pfet_01v8[id] - i(vclamp)
+meas tran dark_trimmed find signed at=2705n
+meas tran dim_alone find signed at=3705n
+meas tran s_dark find v(xcol.xreadout.S) at=2705n
 let dark_trimmed_na = dark_trimmed * 1e9
 let dim_alone_na = dim_alone * 1e9
-let push_na = dark_trimmed_na + 100
-print dark_trimmed_na dim_alone_na push_na
-alter ipush dc = $&push_na * 1e-9
-alter rhold resistance = 1e12
-* Third run: the same sequence with the dark rows at -100 nA. The dim row should read what it
-* read alone in the second run (plot tran2) less the current pushed in.
+print dark_trimmed_na dim_alone_na
+let pushed = tran1.trim + ceil((dark_trimmed_na + 100) / abs(tran1.step_na))
+let pushed = pushed - (pushed - 31) * (pushed gt 31)
+let bits = pushed + 64 * (pushed lt 0)
+let supply = v(VDD)[10]
+let level5 = supply * (floor(bits / 32) % 2)
+let level4 = supply * (floor(bits / 16) % 2)
+let level3 = supply * (floor(bits / 8) % 2)
+let level2 = supply * (floor(bits / 4) % 2)
+let level1 = supply * (floor(bits / 2) % 2)
+let level0 = supply * (bits % 2)
+print pushed
+alter @vd5[pwl] = [ 0 $&level5 1n $&level5 ]
+alter vd4 dc = $&level4
+alter vd3 dc = $&level3
+alter vd2 dc = $&level2
+alter vd1 dc = $&level1
+alter vd0 dc = $&level0
+* Third run: the same sequence with the dark rows at -100 nA or beyond, taken by the clamp.
 tran 1n 4650n
 meas tran pd_reset find v(PD2) at=1650n
 meas tran pd_read find v(PD2) at=3600n
 let swing_mv = (pd_reset - pd_read) * 1000
 print swing_mv
+let signed = @m.xnext.xdiode.msky130_fd_pr__pfet_01v8[id] - i(vclamp)
+meas tran dark_pushed find signed at=2705n
+meas tran s_pushed max v(xcol.xreadout.S) from=2000n to=3600n
 meas tran iout_v_max max v(IOUT) from=2000n to=3600n
+let dark_pushed_na = dark_pushed * 1e9
+let s_rise_mv = (s_pushed - tran2.s_dark) * 1000
+print dark_pushed_na s_rise_mv
 let iout = @m.xnext.xdiode.msky130_fd_pr__pfet_01v8[id]
-meas tran dim_pushed find iout at=3705n
-* printed only: the difference also holds the column's output conductance, since IOUT sits higher
-let dim_read_shift_na = dim_pushed * 1e9 - (tran2.dim_alone_na - tran2.push_na)
-print dim_read_shift_na
 let vio = v(IOUT)
 let sel0 = v(SEL0)
 let sel2 = v(SEL2)

@@ -2,6 +2,7 @@ Whole column with its logic: calibration, reset pass, one 64-row frame and the n
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/column.spice
+.include fixtures/next_stage.spice
 .include fixtures/photodiode.spice
 .include fixtures/row_driver.spice
 .include fixtures/control.spice
@@ -19,7 +20,8 @@ Whole column with its logic: calibration, reset pass, one 64-row frame and the n
 * SUPPLIES
 vdd VDD 0 pwl(0 0 100n {vdd})
 vdig VDIG 0 pwl(0 0 100n {vdd})
-ibias IBIAS 0 pwl(0 0 100n 5u)
+.param ibias=5u
+ibias IBIAS 0 pwl(0 0 100n {ibias})
 
 * CLOCK AND RESET
 * The power-on reset holds the logic for 2.9 us after the supply is up, as in the calibrate bench.
@@ -30,23 +32,30 @@ rrst_n rst_src RST_N 200
 xbuf_ck CLK 0 0 VDIG VDIG CK sky130_fd_sc_hd__buf_2
 
 * NEXT STAGE
-* Held at the diode's own voltage, so an offset of either sign is read.
-vhold IOUT_HOLD 0 {vdd - 0.8}
-vmeas IOUT_HOLD IOUT 0
+* A row that pushes current cannot flow into the diode. It goes to the clamp on S instead, so the
+* signed output is the diode's current less the clamp's.
+vmeas IOUT_LOAD IOUT 0
+xnext IOUT_LOAD VDD 0 next_stage
 
 * RUN LENGTH
 * The run goes on into the next frame up to the sample of its row 3 (57550 ns). A reset is judged
 * only at the row's next read, so rows 2 and 3 are read again after their resets that followed a
 * bright read. Row 2's strobe came once, in the reset pass, and it reads dark the second time.
 
+* CLAMP RETURN
+* The clamp on S returns through its own pin, so that a row that pushes current is read.
+vclamp CLAMP 0 0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vmeas) v(SAMPLE)
+save i(vmeas) i(vclamp) v(xcol.xreadout.S) v(xcol.xreadout.VCM) v(SAMPLE)
 tran 2n 57600n uic
-let iout = i(vmeas)
+let iout = i(vmeas) - i(vclamp)
+let clamp = i(vclamp)
+let lift = v(xcol.xreadout.S) - v(xcol.xreadout.VCM)
 let sample = v(SAMPLE)
-wrdata frame.dat iout sample
+wrdata frame.dat iout clamp lift sample
 .endc
 .end

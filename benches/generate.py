@@ -23,13 +23,13 @@ def wrap(words, indent="+ "):
 
 def column():
     nodes = [f"SEL{row}" for row in range(ROWS)] + [f"RST{row}" for row in range(ROWS)] + [f"PD{row}" for row in range(ROWS)]
-    return (HEADER + "\nxcol VDD 0 IBIAS BYPASS IOUT CK CAL RSTMODE D5 D4 D3 D2 D1 D0 DOUT\n" + wrap(nodes) + "\n+ column\n")
+    return (HEADER + "\nxcol VDD 0 IBIAS BYPASS IOUT CLAMP CK CAL RSTMODE D5 D4 D3 D2 D1 D0 DOUT\n" + wrap(nodes) + "\n+ column\n")
 
 
 def column_lumped():
     nodes = ([f"SEL{row}" for row in range(READ)] + ["SEL_OTHERS"] + [f"RST{row}" for row in range(READ)]
              + ["RST_OTHERS"] + [f"PD{row}" for row in range(READ)] + ["PD_OTHERS"])
-    return (HEADER + "\nxcol VDD 0 IBIAS BYPASS IOUT CK CAL RSTMODE D5 D4 D3 D2 D1 D0 DOUT\n" + wrap(nodes)
+    return (HEADER + "\nxcol VDD 0 IBIAS BYPASS IOUT CLAMP CK CAL RSTMODE D5 D4 D3 D2 D1 D0 DOUT\n" + wrap(nodes)
             + "\n+ column_lumped\n")
 
 

@@ -37,6 +37,10 @@ vrstmode rstmode_in 0 pwl(0 0 250n 0 252n {vdd} 500n {vdd} 502n 0 750n 0 752n {v
 vmeas IOUT_LOAD IOUT 0
 xnext IOUT_LOAD VNEXT 0 next_stage
 
+* CLAMP RETURN
+* The clamp on S returns through its own pin, so that a row that pushes current is read.
+vclamp CLAMP 0 0
+
 .control
 set num_threads=1
 save i(vdd) i(vmeas) v(VDD)

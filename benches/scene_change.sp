@@ -29,9 +29,8 @@ Row read while 16 overexposed rows of the column go dark between its reset and i
 istrobe PD1 0 pwl(0 0 1700n 0 1701n {istrobe} 2500n {istrobe} 2501n 0)
 
 * NEXT STAGE
-* IOUT is held at the diode's own voltage, so that a reading of either sign is seen.
-vhold HOLD 0 {vdd - 0.8}
-rhold HOLD IOUT 1
+* The row reads about 1 uA, well clear of the output's clip at zero, so the diode's own current is
+* the reading.
 xnext IOUT VNEXT 0 next_stage
 
 * CONTROLS
@@ -53,14 +52,18 @@ vrst1 rst_in1 0 pwl(0 0 750n 0 752n {vdd} 950n {vdd} 975n 0 3250n 0 3252n {vdd} 
 vrst2 rst_in2 0 pwl(0 0 1250n 0 1252n {vdd} 1450n {vdd} 1475n 0)
 vrstmode rstmode_in 0 pwl(0 0 250n 0 252n {vdd} 500n {vdd} 502n 0 750n 0 752n {vdd} 1000n {vdd} 1002n 0 1250n 0 1252n {vdd} 1500n {vdd} 1502n 0 2750n 0 2752n {vdd} 3000n {vdd} 3002n 0 3250n 0 3252n {vdd} 3500n {vdd} 3502n 0)
 
+* CLAMP RETURN
+* The clamp on S returns through its own pin, so that a row that pushes current is read.
+vclamp CLAMP 0 0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save @m.xnext.xdiode.msky130_fd_pr__pfet_01v8[id] i(vhold) v(PD1) v(PD3) v(PD18)
+save @m.xnext.xdiode.msky130_fd_pr__pfet_01v8[id] i(vclamp) v(PD1) v(PD3) v(PD18)
 * Row 1's sample is 100 ns after its select at 3105 ns.
 tran 1n 3250n
-let irow = @m.xnext.xdiode.msky130_fd_pr__pfet_01v8[id] - i(vhold)
+let irow = @m.xnext.xdiode.msky130_fd_pr__pfet_01v8[id] - i(vclamp)
 meas tran row_static find irow at=3205n
 meas tran pd_saturated find v(PD3) at=900n
 let row_static_na = row_static * 1e9
@@ -74,7 +77,7 @@ end
 alterparam scene_off=2000n
 reset
 tran 1n 3250n
-let irow = @m.xnext.xdiode.msky130_fd_pr__pfet_01v8[id] - i(vhold)
+let irow = @m.xnext.xdiode.msky130_fd_pr__pfet_01v8[id] - i(vclamp)
 meas tran row_changed find irow at=3205n
 meas tran pd_dark_read find v(PD3) at=3205n
 let row_changed_na = row_changed * 1e9

@@ -19,9 +19,22 @@ Column settling: a dark row, a full-scale row and a dark row read in sequence
 .option klu
 
 * STROBE
-* Row 1 is discharged by about 250 mV between its reset and its read.
-.param istrobe=9n
-istrobe PD1 0 pwl(0 0 1700n 0 1701n {istrobe} 2500n {istrobe} 2501n 0)
+* The gate's capacitance moves with process and temperature, so a fixed charge swings it by
+* different amounts (9 nA for 800 ns gives 205 mV at ss_hot and 261 mV at ff_hot). The strobe
+* therefore runs until row 1's gate has fallen strobe_drop below its level at 1650 ns. SEL's
+* rising edge lifts the gate back by 10 to 12 mV at the read, which leaves 250 mV of swing.
+* At 14 nA even ss_hot reaches that level 170 ns before the strobe window closes.
+.param istrobe=14n
+.param strobe_drop=0.261
+vstrobe STROBE_ON 0 pwl(0 0 1700n 0 1701n 1 2500n 1 2501n 0)
+bstrobe PD1 0 i={istrobe} * v(STROBE_ON) * min(max((v(PD1) - v(PD1_HELD) + {strobe_drop}) / 1m, 0), 1)
+
+* gate level held from 1650 ns
+ehold PD1_TRACK 0 PD1 0 1
+shold PD1_TRACK PD1_HELD FREEZE 0 hold_switch
+vfreeze FREEZE 0 pwl(0 1 1650n 1 1651n 0)
+chold PD1_HELD 0 1p
+.model hold_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
 * CONTROLS
 vcal cal_in 0 0
@@ -47,6 +60,10 @@ vrstmode rstmode_in 0 pwl(0 0 250n 0 252n {vdd} 500n {vdd} 502n 0 750n 0 752n {v
 vmeas IOUT_LOAD IOUT 0
 xnext IOUT_LOAD VNEXT 0 next_stage
 
+* CLAMP RETURN
+* The clamp on S returns through its own pin, so that a row that pushes current is read.
+vclamp CLAMP 0 0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -55,8 +72,8 @@ save i(vmeas) v(SEL1) v(SEL2) v(PD1)
 tran 1n 4150n
 meas tran pd_reset find v(PD1) at=1650n
 meas tran pd_read find v(PD1) at=3200n
-let swing_mv = (pd_reset - pd_read) * 1000
-print swing_mv
+let fs_swing_mv = (pd_reset - pd_read) * 1000
+print fs_swing_mv
 let iout = i(vmeas)
 let sel1 = v(SEL1)
 let sel2 = v(SEL2)

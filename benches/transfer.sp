@@ -42,6 +42,10 @@ vrst2 rst_in2 0 0
 vmeas IOUT_LOAD IOUT 0
 xnext IOUT_LOAD VNEXT 0 next_stage
 
+* CLAMP RETURN
+* The clamp on S returns through its own pin, so that a row that pushes current is read.
+vclamp CLAMP 0 0
+
 .control
 set num_threads=1
 save i(vmeas) v(PD0)

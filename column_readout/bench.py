@@ -44,12 +44,49 @@ def settle(folder, rows, excursion=False, excursion_from=0.0):
     return figures
 
 
-def row_reads(folder, name):
-    """Iout at each rising edge of sample, in order."""
-    data = waveform.read(Path(folder) / f"{name}.dat", ["iout", "sample"])
+def row_reads(folder, name, column="iout"):
+    """A column's value at each rising edge of sample, in order."""
+    data = waveform.read(Path(folder) / f"{name}.dat", [column, "sample"])
     times = next(iter(data.values()))
     level = (max(data["sample"]) + min(data["sample"])) / 2
-    return measure.sampled(times, data["iout"], data["sample"], level)
+    return measure.sampled(times, data[column], data["sample"], level)
+
+
+# A dark read is clipped when S stands this far above VCM, the replica of S at a dark read of about
+# 40 nA: MCG then carries under about 3 nA, and a row that pushes current reads as the diode's tail.
+CLIPPED_LIFT = 0.1
+
+
+def clipped(lifts, kinds):
+    """Indices of the dark reads whose S stands more than CLIPPED_LIFT above VCM; kinds, one a read."""
+    return {index for index, (lift, kind) in enumerate(zip(lifts, kinds)) if kind == "d" and lift > CLIPPED_LIFT}
+
+
+def clamp_at_dark(reads, clamps, kinds):
+    """Most clamp current at a dark read whose signed output is positive; kinds, one a read.
+
+    The signed output is the diode's current less the clamp's, so at a positive dark level the
+    clamp's current is the whole difference between the method and the bare diode.
+    """
+    if len(clamps) != len(reads) or len(kinds) != len(reads):
+        raise measure.MeasureError(f"{len(clamps)} clamp samples and {len(kinds)} kinds for {len(reads)} reads")
+    found = [clamp for value, clamp, kind in zip(reads, clamps, kinds) if kind == "d" and value > 0]
+    if not found:
+        raise measure.MeasureError("no dark read with a positive output")
+    return max(found)
+
+
+def dark_after_full(reads, kinds):
+    """Signed dark read of largest magnitude among the rows that follow a full-scale row.
+
+    A read given as None (clipped) is left out.
+    """
+    found = [value for index, value in enumerate(reads)
+             if index > 0 and value is not None and kinds[index % len(kinds)] == "d"
+             and kinds[(index - 1) % len(kinds)] == "f"]
+    if not found:
+        raise measure.MeasureError("no dark row follows a full-scale row")
+    return measure.worst_magnitude(found)
 
 
 def clocks_to_done(folder, name):
@@ -65,22 +102,28 @@ def clocks_to_done(folder, name):
     return len(edges)
 
 
-def classify(reads, dark, kinds, following=()):
+def read_kinds(count, kinds, following):
+    """The kind of each of count reads: the frame's rows through kinds, then the next frame's."""
+    frame = count - len(following)
+    return [kinds[index % len(kinds)] for index in range(frame)] + list(following)
+
+
+def classify(reads, dark, kinds, following=(), skip=()):
     """Split frame reads by the kind of each row.
 
     Read k of the frame is row k, whose kind repeats through kinds. The last reads, one for each
-    entry of following, are the first rows of the next frame, read again with those kinds.
+    entry of following, are the first rows of the next frame, read again with those kinds. Reads
+    whose index is in skip are left out.
     """
     frame = len(reads) - len(following)
     if frame < 1:
         raise measure.MeasureError(f"{len(reads)} reads leave no frame before the {len(following)} of the next")
     found = {kind: [] for kind in set(kinds) | set(following)}
-    for index, value in enumerate(reads[:frame]):
-        found[kinds[index % len(kinds)]].append(value)
-    for kind, value in zip(following, reads[frame:]):
-        found[kind].append(value)
+    for index, (kind, value) in enumerate(zip(read_kinds(len(reads), kinds, following), reads)):
+        if index not in skip:
+            found[kind].append(value)
     if not found.get(dark):
-        raise measure.MeasureError("no dark row was read")
+        raise measure.MeasureError("no readable dark row")
     return found
 
 
@@ -119,8 +162,17 @@ def run(arguments):
         raise measure.MeasureError(f"{len(reads)} reads where the sequence makes {arguments.reads}")
     kinds = arguments.rows.split(",") if arguments.rows else ["d"]
     following = arguments.next.split(",") if arguments.next else []
-    groups = classify(reads, "d", kinds, following)
-    figures = {}
+    lifts = row_reads(arguments.folder, arguments.bench, "lift")
+    if len(lifts) != len(reads):
+        raise measure.MeasureError(f"{len(lifts)} samples of S for {len(reads)} reads")
+    frame = len(reads) - len(following)
+    cut = clipped(lifts, read_kinds(len(reads), kinds, following))
+    groups = classify(reads, "d", kinds, following, cut)
+    figures = {"clipped_reads": len(cut)}
+    clamps = row_reads(arguments.folder, arguments.bench, "clamp")
+    kept = [index for index in range(frame) if index not in cut]
+    figures["clamp_at_dark_na"] = clamp_at_dark([reads[index] for index in kept], [clamps[index] for index in kept],
+                                                [read_kinds(frame, kinds, [])[index] for index in kept]) * 1e9
     if arguments.bench == "calibrate":
         figures["cal_clocks"] = clocks_to_done(arguments.folder, "calibrate")
         figures["dark_offset_na"] = abs(measure.worst_magnitude(groups["d"])) * 1e9
@@ -134,9 +186,16 @@ def run(arguments):
             figures["low_rows_mean_na"] = sum(groups["l"]) / len(groups["l"]) * 1e9
         if "f" in groups:
             figures["full_rows_min_ua"] = min(groups["f"]) * 1e6
-        again = [value for kind, value in zip(following, reads[len(reads) - len(following):]) if kind == "d"]
+            figures["dark_after_full_na"] = dark_after_full(
+                [value if index not in cut else None for index, value in enumerate(reads[:frame])], kinds) * 1e9
+        again = [value for index, (kind, value) in enumerate(zip(following, reads[frame:]))
+                 if kind == "d" and frame + index not in cut]
         if again:
             figures["next_frame_dark_max_na"] = abs(measure.worst_magnitude(again)) * 1e9
+        after = [value for index, value in enumerate(reads[:frame]) if index not in cut and index > 0
+                 and kinds[index % len(kinds)] == "d" and kinds[(index - 1) % len(kinds)] == "f"]
+        if after and again and "f" not in following:
+            figures["tail_after_full_na"] = (sum(after) / len(after) - sum(again) / len(again)) * 1e9
     return figures
 
 

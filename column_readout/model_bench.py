@@ -185,10 +185,11 @@ def code_sources(codes):
 def readout_control(codes, i_pixel, window, rate):
     """The stepping run, whose slots give the map from pixel current to S and the DAC's steps, then a
     slow ramp of the pixel current through the comparator's threshold from below the zero of S."""
-    lines = ["set num_threads=1", "save i(vmeas) i(vpixel)", f"tran 1n {len(codes) * SLOT * 1e9:.0f}n",
-             "set wr_singlescale", "set wr_vecnames", "wrdata readout_steps.dat i(vmeas) i(vpixel)"]
+    lines = ["set num_threads=1", "save i(vmeas) i(vclamp) i(vpixel)", f"tran 1n {len(codes) * SLOT * 1e9:.0f}n",
+             "let signed = i(vmeas) - i(vclamp)",
+             "set wr_singlescale", "set wr_vecnames", "wrdata readout_steps.dat signed i(vpixel)"]
     for index in range(len(codes)):
-        lines.append(f"meas tran point{index} find i(vmeas) at={(index + 0.9) * SLOT * 1e9:.0f}n")
+        lines.append(f"meas tran point{index} find signed at={(index + 0.9) * SLOT * 1e9:.0f}n")
     lines += [
         "let slope = (point1 - point0) / 200e-9",
         f"let ramp_start = {i_pixel:.9g} - point0 / slope - {window:.9g}",
@@ -209,13 +210,15 @@ def readout_control(codes, i_pixel, window, rate):
 
 
 RAMP_CLOCKS = 80
+LIFT = 2e-6
 
 
 def readout_offsets(header, netlist, folder, i_pixel, code, seed, below=200e-9):
     """One sample's comparator threshold and DAC steps, both as currents at S.
 
     The slots map the pixel current to the current at S and give the DAC's mean step and its step
-    at the found code. The ramp then rises by 4 nA a clock over 80 clocks from 200 nA below the zero of
+    at the found code. They run with the pixel current LIFT below the reset current, so that every
+    code leaves a positive output through the common-gate device. The ramp then rises by 4 nA a clock over 80 clocks from 200 nA below the zero of
     S, since the threshold lay from 36 nA below to 74 nA above it in the runs at the corners, and the clock
     at which the comparator's decision changes gives its threshold.
     """
@@ -223,8 +226,9 @@ def readout_offsets(header, netlist, folder, i_pixel, code, seed, below=200e-9):
     codes = [0, 0, -32, 31, centre - 1, centre, centre + 1]
     name = f"readout_seed{seed}"
     rate = 4e-9
-    control = readout_control(codes, i_pixel, below, rate)
-    text = deck("readout_offsets", mismatch_header(header, folder, seed), netlist, {"i_pixel": i_pixel},
+    slots = i_pixel - LIFT
+    control = readout_control(codes, slots, below, rate)
+    text = deck("readout_offsets", mismatch_header(header, folder, seed), netlist, {"i_pixel": slots},
                 control, code_sources(codes))
     log = simulate(text, folder, name)
     points = figures(log, [f"point{index}" for index in range(len(codes))] + ["slope", "ramp_start"], name)
@@ -242,7 +246,7 @@ def readout_offsets(header, netlist, folder, i_pixel, code, seed, below=200e-9):
     change = measure.first_change(decisions)
     # the comparator integrates over the half clock before the falling edge that decides
     pixel_at_change = measure.value_at(times, data["i(vpixel)"], change - 25e-9)
-    threshold = points["point0"] + slope * (pixel_at_change - i_pixel)
+    threshold = points["point0"] + slope * (pixel_at_change - slots)
 
     lsb = (points["point2"] - points["point3"]) / 63
     step = points["point5"] - points["point6"]

@@ -2,8 +2,10 @@
 
 import argparse
 import math
+import os
 import re
 import sys
+from pathlib import Path
 
 from column_readout.measure import MeasureError
 
@@ -52,8 +54,13 @@ BUDGET = [
 REST = ("the rest", 0.15)
 
 
+NEXT_STAGE = "the next stage's diode, not the readout's"
+
+
 def budget_line(term):
     """The budget line that a term (block and device, as term_name gives it) falls under."""
+    if term.startswith("xnext."):
+        return NEXT_STAGE
     block, _, device = term.partition(" ")
     for name, _, holds in BUDGET:
         if holds(block, device):
@@ -136,19 +143,69 @@ def budget_table(sections):
     for name, budget in [(name, budget) for name, budget, _ in BUDGET] + [REST]:
         lines += [f"   * - {name}", f"     - {budget:.2f}"]
         lines += [f"     - {grouped[case].get(name, 0.0) * 1e3:.2f}" for case in cases]
+    lines += [f"   * - {NEXT_STAGE}", "     - "]
+    lines += [f"     - {grouped[case].get(NEXT_STAGE, 0.0) * 1e3:.2f}" for case in cases]
     lines += ["   * - total", "     - 0.77"] + [f"     - {sections[case]['total'] * 1e3:.2f}" for case in cases]
     return "\n".join([".. list-table::", "   :header-rows: 1", ""] + lines)
 
 
+def without_stage(section, stage="xnext."):
+    """A section's total with the devices under one instance (the next stage) taken out, in V rms."""
+    stage_total = math.sqrt(sum(value * value for path, value in section["devices"].items() if path.startswith(stage)))
+    if stage_total == 0.0:
+        raise MeasureError(f"no device of {stage.rstrip('.')} in the section")
+    if stage_total > section["total"]:
+        raise MeasureError(f"{stage.rstrip('.')} holds {stage_total:.4g} V, more than the total {section['total']:.4g} V")
+    return math.sqrt(section["total"] ** 2 - stage_total ** 2), stage_total
+
+
+def bench_sections(folder):
+    """Per-device terms of the dark and full-scale cases from the files that the noise bench writes."""
+    sections = {}
+    for case in ("dark", "full"):
+        with open(Path(folder) / f"noise_terms_{case}.txt") as handle:
+            sections.update(read_sections([f"TERMS {case}"] + handle.read().splitlines()))
+    return sections
+
+
+def bench_figures(folder):
+    """The noise bench's figures, in uV rms, from the per-device files that its deck writes."""
+    folder = Path(folder)
+    sections = bench_sections(folder)
+    reset = [float(line.split("=")[1]) for line in (folder / "run.log").read_text().splitlines()
+             if line.startswith("vn_reset_uv =")]
+    if len(reset) != 1:
+        raise MeasureError(f"{len(reset)} vn_reset_uv lines in the run log")
+    dark, dark_stage = without_stage(sections["dark"])
+    full, full_stage = without_stage(sections["full"])
+    gate = max(dark, full)
+    return {"vn_dark_uv": dark * 1e6, "vn_fs_uv": full * 1e6, "vn_gate_uv": gate * 1e6,
+            "next_stage_uv": max(dark_stage, full_stage) * 1e6,
+            "vn_total_uv": math.hypot(reset[0], gate * 1e6)}
+
+
 def main(argv=None):
+    if argv is None:
+        argv = sys.argv[1:]
+    if argv[:1] == ["--bench"]:
+        folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+        try:
+            if not folder:
+                raise MeasureError("give the run folder, or set SIGNOFF_DIR")
+            figures = bench_figures(folder)
+        except (OSError, MeasureError, ValueError) as error:
+            print(f"error: noise: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("log", help="run.log of the noise_terms bench")
+    parser.add_argument("folder", help="run folder of the noise bench at one corner")
     parser.add_argument("--rows", type=int, default=12)
     parser.add_argument("--budget", action="store_true", help="group the terms by the lines of the noise budget")
     arguments = parser.parse_args(argv)
     try:
-        with open(arguments.log) as handle:
-            sections = read_sections(handle)
+        sections = bench_sections(arguments.folder)
         print(budget_table(sections) if arguments.budget else table(sections, arguments.rows))
     except (OSError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)

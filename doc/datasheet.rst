@@ -105,6 +105,9 @@ kit's ``sky130_fd_sc_hd__buf_2``:
    * - done
      - output
      - calibration and reset pass finished
+   * - out_of_range
+     - output
+     - raised with done when the search ends on code -32 or +31
 
 Operating conditions
 --------------------
@@ -393,12 +396,17 @@ The drawn cells:
 Logic
 -----
 
-``column_ctrl`` holds 30 flip-flops, two of them on the falling edge, and was put through the
-kit's stock OpenROAD flow (sky130hd) by ``flow/run_flow.py``: 230 cells without fillers, 3799 um²
+``column_ctrl`` holds 31 flip-flops, two of them on the falling edge, and was put through the
+kit's stock OpenROAD flow (sky130hd) by ``flow/run_flow.py``: 234 cells without fillers, 4000 um²
 of core at 40% utilisation. The routed block has no DRC violation, and timed with its parasitics at
 the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate its worst
-setup slack is 3.61 ns and its worst hold slack 0.25 ns. The logic testbench finds no failure and
+setup slack is 3.59 ns and its worst hold slack 0.24 ns. The logic testbench finds no failure and
 the reset test no unknown output.
+
+An offset beyond the trim range ends the search on an end code, and ``out_of_range`` marks such a
+column. The flag is taken from the last decision on the same edge as ``done`` and holds until the
+next reset, with the found code still on ``trim``. The search never tries a code past either end,
+so an offset that needs exactly -32 or +31 raises the flag as well.
 
 .. list-table::
    :header-rows: 1

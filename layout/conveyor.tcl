@@ -6,8 +6,8 @@ set w_bypass 1.0
 set l_bypass 0.35
 set w_reset 1.0
 set l_reset 0.35
-set w_keep 1.0
-set l_keep 4.0
+set w_keep 3.0
+set l_keep 2.0
 set w_tail 1.0
 set l_tail 4.0
 set w_bias 1.0
@@ -20,17 +20,20 @@ set w_load 0.5
 set l_load 1.0
 set w_source 0.5
 set l_source 1.5
-set res_fingers 23
-set res_finger_l 10.93        ;# 250 um as Magic extracts the snake, bends included
+set res_fingers 13
+set res_finger_l 8.82         ;# 112 um as Magic extracts the snake, bends included
 set cap_side 9.0
 
 # PLACEMENT
 set width 20.4
 set track 0.5                 ;# m1 track pitch in the channels
-set gap 0.3                   ;# diffusion gap in a matched row
+set gap 0.3                   ;# diffusion gap in the source row
+set input_ends 1              ;# dummy fingers at each end of a matched row
+set follower_ends 2
+set load_ends 2
 set x_tail 4.95
 set x_bias 12.345
-set x_keep 17.575
+set x_keep 16.575
 set x_pair 8.115
 set x_mc 18.9
 set x_follower 11.5
@@ -40,6 +43,7 @@ set x_source 10.2
 set x_cap 0.995               ;# capm clear of the VSS via2 on the bottom plate
 set vss_y 0.35
 set res_y 1.2
+set rail_y 12.88             ;# upper VSS rail, above the MIM and its via stack to A
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -128,11 +132,29 @@ proc dummy {name model w l x y contact} {
     }
 }
 
-# centres of the two end dummies of a matched row
+# centres of the two end dummies of the source row
 proc flanks {x l nf} {
     global gap
     set reach [expr {[diff_width $l $nf] / 2.0 + $gap + [diff_width $l 1] / 2.0}]
     list [expr {$x - $reach}] [expr {$x + $reach}]
+}
+
+# A matched row is one diffusion with dummy fingers at both ends, placed by its nf inner fingers
+# as a device of nf fingers would be. Each dummy's gate is strapped in li to the outer contact of
+# the inner fingers rather than to a rail, so the dummy stays off and LVS drops it as shorted.
+proc matched_row {name model w l nf ends x y} {
+    device $name $model $w $l [expr {$nf + 2 * $ends}] $x $y top
+    lassign [pad $model $y $w top] bottom top
+    foreach {outer inner first last} [list [expr {-$ends}] 0 [expr {-$ends}] -1 \
+                                          [expr {$nf + $ends}] $nf $nf [expr {$nf + $ends - 1}]] {
+        set x_outer [stripe $x $l $nf $outer]
+        set x_inner [stripe $x $l $nf $inner]
+        rect li [expr {min($x_outer, $x_inner) - 0.085}] [expr {$y - 0.2}] \
+            [expr {max($x_outer, $x_inner) + 0.085}] [expr {$y + 0.1}]
+        rect li [expr {min($x_outer - 0.085, [gate $x $l $nf $first] - $l / 2.0)}] $bottom \
+            [expr {max($x_outer + 0.085, [gate $x $l $nf $last] + $l / 2.0)}] $top
+        rect li [expr {$x_outer - 0.085}] [expr {$y + $w - 0.1}] [expr {$x_outer + 0.085}] $top
+    }
 }
 
 set nfet sky130_fd_pr__nfet_01v8
@@ -146,11 +168,11 @@ load conveyor
 # ROWS AND TRACKS
 # From the bottom: VSS rail, resistor under the MIM, VSS rail, bias row, input row, follower
 # row, load row, source row and VDD rail. Tracks between the rows are named by their net.
-set rail_y [expr {$res_y + $res_finger_l + 0.75}]
+# The VSS and VDD shields keep the bias lines apart from T, COL and the RSTMODE lines.
 set bias_y [expr {$rail_y + 0.6}]
 set vbt_y [expr {$bias_y + $w_bias + 0.55}]
 set vbn_y [expr {$vbt_y + $track}]
-set dummy_vss_y [expr {$vbt_y + 2 * $track}]
+set vss_shield_y [expr {$vbt_y + 2 * $track}]
 set tail_y [expr {$vbt_y + 3 * $track}]                ;# T and COL
 set input_y [expr {$tail_y + 0.4}]
 set a_low_y [expr {$input_y + $w_mc + 0.75}]
@@ -160,10 +182,11 @@ set drain_y [expr {$a_low_y + 3 * $track}]             ;# VSS and COL
 set follower_y [expr {$drain_y + 0.45}]
 set col_y [expr {$follower_y + $w_follower + 0.7}]
 set vreg_y [expr {$col_y + $track}]
-set rstmode_b_y [expr {$col_y + 2 * $track}]
-set rstmode_y [expr {$col_y + 3 * $track}]
-set vdd_low_y [expr {$col_y + 4 * $track}]
-set a_high_y [expr {$col_y + 5 * $track}]
+set vdd_shield_y [expr {$col_y + 2 * $track}]
+set rstmode_b_y [expr {$col_y + 3 * $track}]
+set rstmode_y [expr {$col_y + 4 * $track}]
+set vdd_low_y [expr {$col_y + 5 * $track}]
+set a_high_y [expr {$col_y + 6 * $track}]
 set load_y [expr {$a_high_y + 0.45}]
 set source_y [expr {[lindex [pad $pfet_lvt $load_y $w_load top] 1] + 0.905}]
 set lc_high_y [expr {$source_y + $w_source + 0.55}]
@@ -175,15 +198,15 @@ set height [expr {$vdd_y + 0.5}]
 foreach y [list $vss_y $rail_y $vdd_y] {
     rect metal1 0 [expr {$y - 0.24}] $width [expr {$y + 0.24}]
 }
-foreach y [list $vbt_y $vbn_y $vreg_y $rstmode_b_y $rstmode_y] {
+foreach y [list $vbt_y $vbn_y $vss_shield_y $vreg_y $vdd_shield_y $rstmode_b_y $rstmode_y $vdd_low_y] {
     hline 0.16 [expr {$width - 0.16}] $y
 }
 
 # TAPS
-# The tap under the upper VSS rail stops short of NK, which crosses under the rail in li.
+# The tap under the upper VSS rail stops short of MK, which reaches down under the rail.
 set keep_source [stripe $x_keep $l_keep 1 1]
 foreach {y x1 x2 diff contact} [list $vss_y 0.3 [expr {$width - 0.3}] psd psc \
-                                    $rail_y 0.3 [expr {$keep_source - 0.6}] psd psc \
+                                    $rail_y 0.3 [expr {[stripe $x_keep $l_keep 1 0] - 0.6}] psd psc \
                                     $vdd_y 0.3 [expr {$width - 0.3}] nsd nsc] {
     rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
     rect li $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
@@ -208,7 +231,8 @@ stub $keep_source [expr {$res_y + $res_finger_l - 1.0}] $bias_y
 # BIAS ROW: MT, MB, MK
 device MT $nfet $w_tail $l_tail 2 $x_tail $bias_y top
 device MB $nfet $w_bias $l_bias 1 $x_bias $bias_y top
-device MK $nfet_lvt $w_keep $l_keep 1 $x_keep $bias_y top
+# MK is wider than the row, so it hangs below it with its gate contacts in line.
+device MK $nfet_lvt $w_keep $l_keep 1 $x_keep [expr {$bias_y + $w_bias - $w_keep}] top
 set bias_mid [expr {$bias_y + $w_bias / 2.0}]
 set t_x [stripe $x_tail $l_tail 2 1]
 set pb_x [stripe $x_bias $l_bias 1 0]
@@ -225,10 +249,7 @@ land $x_bias $bias_pad $vbt_y
 land $x_keep $bias_pad $vbn_y
 
 # INPUT ROW: DUMMY, MIC MIR MIR MIC, DUMMY, MC
-lassign [flanks $x_pair $l_input 4] x_pair_left x_pair_right
-dummy DN1 $nfet $w_input $l_input $x_pair_left $input_y top
-device MIC_MIR $nfet $w_input $l_input 4 $x_pair $input_y top
-dummy DN2 $nfet $w_input $l_input $x_pair_right $input_y top
+matched_row MIC_MIR $nfet $w_input $l_input 4 $input_ends $x_pair $input_y
 device MC $nfet_lvt $w_mc $l_mc 2 $x_mc $input_y top
 set a_x [stripe $x_pair $l_input 4 0]
 set a_end_x [stripe $x_pair $l_input 4 4]
@@ -242,11 +263,6 @@ foreach x [list $a_x $a_end_x $d1_x] {
 }
 via1 $a_end_x $a_low_y
 vline $a_end_x $pair_mid $a_low_y
-foreach x [list $x_pair_left $x_pair_right] {
-    land [stripe $x $l_input 1 0] $input_y $dummy_vss_y
-    land [stripe $x $l_input 1 1] $input_y $dummy_vss_y
-}
-hline [stripe $x_pair_left $l_input 1 0] [stripe $x_pair_right $l_input 1 1] $dummy_vss_y
 foreach k {1 3} {
     land [stripe $x_pair $l_input 4 $k] $input_y $tail_y
 }
@@ -268,11 +284,8 @@ land $lc_gate $pair_pad $lc_low_y
 land [gate $x_pair $l_input 4 3] $pair_pad $lc_low_y
 land $lr_gate [gate_line $nfet $x_pair $l_input 4 $input_y $w_input top 1 2] $lr_low_y
 
-# FOLLOWER ROW: DUMMY, MFC MFR MFR MFC, DUMMY, MRS, MBY
-lassign [flanks $x_follower $l_follower 4] x_follower_left x_follower_right
-dummy DF1 $pfet_lvt $w_follower $l_follower $x_follower_left $follower_y top
-device MFC_MFR $pfet_lvt $w_follower $l_follower 4 $x_follower $follower_y top
-dummy DF2 $pfet_lvt $w_follower $l_follower $x_follower_right $follower_y top
+# FOLLOWER ROW: DUMMIES, MFC MFR MFR MFC, DUMMIES, MRS, MBY
+matched_row MFC_MFR $pfet_lvt $w_follower $l_follower 4 $follower_ends $x_follower $follower_y
 device MRS $pfet_lvt $w_reset $l_reset 1 $x_reset $follower_y top
 device MBY $pfet_lvt $w_bypass $l_bypass 2 $x_mc $follower_y top
 set follower_mid [expr {$follower_y + $w_follower / 2.0}]
@@ -288,7 +301,7 @@ hline $lr_gate $lr_x $lr_low_y
 hline [stripe $x_follower $l_follower 4 1] [stripe $x_follower $l_follower 4 3] $drain_y
 via1 $lc_x $lc_low_y
 via1 $lr_x $lr_low_y
-foreach y [list $vss_y $rail_y $dummy_vss_y $drain_y] {
+foreach y [list $vss_y $rail_y $vss_shield_y $drain_y] {
     via1 $vss_x $y
 }
 vline $vss_x $vss_y $drain_y
@@ -296,6 +309,7 @@ vline $vss_x $vss_y $drain_y
 land [stripe $x_reset $l_reset 1 1] $follower_y $a_low_y
 hline $a_x $x_mc $a_low_y
 drop $vdd_x $follower_mid
+via1 $vdd_x $vdd_shield_y
 land [stripe $x_mc $l_bypass 2 0] $follower_y $drain_y
 land [stripe $x_mc $l_bypass 2 2] $follower_y $drain_y
 hline $col_x [stripe $x_mc $l_bypass 2 2] $drain_y
@@ -311,27 +325,19 @@ hline [gate $x_follower $l_follower 4 0] $col_x $col_y
 via1 $col_x $col_y
 vline $col_x $bias_mid $col_y
 land $x_follower [gate_line $pfet_lvt $x_follower $l_follower 4 $follower_y $w_follower top 1 2] $vreg_y
-land $x_reset [gate_line $pfet_lvt $x_reset $l_reset 1 $follower_y $w_reset top 0 0] $rstmode_b_y
-land $x_mc [gate_line $pfet_lvt $x_mc $l_bypass 2 $follower_y $w_bypass top 0 1] $rstmode_b_y
-set dummy_pad [lindex [pad $pfet_lvt $follower_y $w_follower top] 0]
-land $x_follower_left $dummy_pad $vdd_low_y
-land $x_follower_right $dummy_pad $vdd_low_y
 
-# LOAD ROW: DUMMY, MLC MLR MLR MLC, DUMMY
-lassign [flanks $x_load $l_load 4] x_load_left x_load_right
-dummy DL1 $pfet_lvt $w_load $l_load $x_load_left $load_y top
-device MLC_MLR $pfet_lvt $w_load $l_load 4 $x_load $load_y top
-dummy DL2 $pfet_lvt $w_load $l_load $x_load_right $load_y top
+# MRS and MBY share one RSTMODE_B stub, since each stub crosses VREG.
+lassign [pad $pfet_lvt $follower_y $w_reset top] bottom top
+rect li [expr {$x_reset - $l_reset / 2.0}] $bottom [expr {[gate $x_mc $l_bypass 2 1] + $l_bypass / 2.0}] $top
+land $x_reset [expr {($bottom + $top) / 2.0}] $rstmode_b_y
+
+# LOAD ROW: DUMMIES, MLC MLR MLR MLC, DUMMIES
+matched_row MLC_MLR $pfet_lvt $w_load $l_load 4 $load_ends $x_load $load_y
 set load_mid [expr {$load_y + $w_load / 2.0}]
 
 foreach {k y} [list 0 $a_high_y 1 $vdd_low_y 3 $vdd_low_y 4 $a_high_y] {
     land [stripe $x_load $l_load 4 $k] $load_y $y
 }
-foreach x [list $x_load_left $x_load_right] {
-    land [stripe $x $l_load 1 0] $load_y $vdd_low_y
-    land [stripe $x $l_load 1 1] $load_y $vdd_low_y
-}
-hline [stripe $x_load_left $l_load 1 0] $vdd_x $vdd_low_y
 via1 $vdd_x $vdd_low_y
 hline $a_x [stripe $x_load $l_load 4 4] $a_high_y
 via1 $a_x $a_high_y

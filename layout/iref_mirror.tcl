@@ -4,26 +4,40 @@ set w_reference 0.45      ;# one finger of MPR
 set l_mirror 1.5
 set l_cascode 0.5
 set w_sink 1.0            ;# one finger of the NMOS lines
-set l_sink 4.0
+set l_tail 4.0            ;# MNT
+set l_sink 2.0            ;# MNR
 set l_sink_cascode 1.0
 set w_switch 0.42
 set w_switch_p 1.0
 set w_inverter_p 0.84
 set l_switch 0.15
 set l_switch_p 0.35
+set w_clamp 0.42          ;# one finger of MCLR
+set l_clamp 2.0
+set fingers_clamp 11      ;# in each of its rows
+set clamp_rows 2
+set w_follower 4.0        ;# one finger of MCMR
+set l_follower 0.5
+set fingers_follower 8
+set w_clamp_source 0.42   ;# MPVS
+set l_clamp_source 20.0
+set w_clamp_sink 1.0      ;# MNVD and MNV
+set l_clamp_sink 1.0
 set cap_side 16.0
 set res_filter 500.0
-set res_reg 250.0
-set res_nr 125.0
-set res_nc 50.0
-set res_pc 40.0
+set res_reg 237.0
+set res_nr 56.0
+set res_nc 66.0
+set res_pc 50.0
 set res_ib 10.0
+set res_cg 45.0
 set fingers_filter 20
 set fingers_reg 10
-set fingers_nr 6
+set fingers_nr 4
 set fingers_nc 4
 set fingers_pc 2
 set fingers_ib 2
+set fingers_cg 2
 
 # PLACEMENT
 set width 95.0
@@ -35,34 +49,45 @@ set cascode_y 7.3
 set node_pitch 0.55       ;# metal2 lines between the PMOS rows
 set sink_y 2.0
 set sink_cascode_y 4.0
-set track_y0 9.0
+set upper_y 9.65          ;# lowest row over the mirror, the clamp's well 1.27 um off the mirror's
+set follower_y0 8.4       ;# MCMR's lowest diffusion edge, 0.35 um over the mirror's well
+set upper_pitch 1.3
 set track_pitch 0.8
 set res_x 0.5
-set res_y 23.0
 set res_gap 1.0
 set cap_x 1.0
-set cap_y 54.0
 set cap_pitch 19.0
-set plate_strap 3.0       ;# from a capacitor's left edge to its metal4 strap
-set bottom_strap 6.0      ;# and to its metal3 strap
+set plate_strap 4.0       ;# from a capacitor's left edge to its metal4 strap
+set bottom_strap 5.5      ;# and to its metal3 strap, both clear of the resistor heads
 set switch_x 2.5
 set switch_pitch 2.0
 set switch_post 0.6       ;# risers either side of a transmission gate
-set mirror_gap 2.6        ;# VCM diode to the first PMOS dummy
+set mirror_gap 3.0        ;# last transmission gate to the first PMOS dummy
 set mirror_pitch 2.8
 set sink_gap 4.8          ;# last PMOS dummy to the first NMOS dummy, clear of the n-well
-set sink_pitch 5.0
+set tail_pitch 5.0        ;# MNT and its dummies
+set sink_pitch 3.4        ;# MNR and its dummies
 set sink_group_gap 0.6
+set clamp_x 14.3          ;# left diffusion edge of MCLR
 
 # channel tracks on metal3, bottom to top
-set tracks {VDD BYPASS_B BYPASS VCM VBT NSR IBIAS VBP VREG_R VBPC_R VBNC_R VBN_R VREG VBPC VBNC VBN VSS}
+# Every filtered line has a supply track between it and the unfiltered and switching lines, and
+# so have VCM, VCLP and VCG from BYPASS and BYPASS_B, since a tile of columns shares this bias.
+set tracks {VDD BYPASS_B BYPASS VDD_SHIELD VCM VCLP VCG VBT NSR IBIAS VBP VREG_R VBPC_R VBNC_R VBN_R
+            VSS_SHIELD VREG VBPC VBNC VBN VSS}
+set short_tracks {BYPASS_B BYPASS}
 
 # PMOS row order without its dummies, one finger a unit
 set mirror_order {MPN MPR MPV MPR MPT MPR MPR MPV MPR MPN}
-set cascode_of {MPR {MPRC VBP} MPN {MPNC VBNC_R} MPV {MPVC VREG_R} MPT {MPTC VBT}}
+set cascode_of {MPR {MPRC VBP 2} MPV {MPVC VREG_R 1} MPT {MPTC VBT 1}}
 set node_line {MPR 0 MPN 1 MPV 2}
 
 source [file join [file dirname [info script]] common.tcl]
+
+set upper_tap_y [expr {max($upper_y + ($clamp_rows - 1) * $upper_pitch + $w_clamp, $follower_y0 + $w_follower) + 0.8}]
+set track_y0 [expr {$upper_tap_y + 0.8}]
+set res_y [expr {$track_y0 + ([llength $tracks] - 1) * $track_pitch + 1.2}]
+set cap_y [expr {$res_y + 31.0}]
 
 proc track {net} {
     global tracks track_y0 track_pitch
@@ -107,13 +132,26 @@ proc gate_offset {type w} {
     expr {$w / 2.0 + ([string match p* $type] ? 0.32 : 0.275)}
 }
 
-# The generator's cell is centred on the gate in x. In y its edge away from the gate contact
-# lies W/2 plus the poly end cap (0.13 um) from the channel centre, and for a PMOS another
-# 0.18 um of its own n-well.
-proc transistor {type name w l x y contact} {
+proc diff_width {l nf} {
+    expr {$nf * ($l + 0.29) + 0.29}
+}
+
+# contact stripe k of a device centred on x, counted from its left end
+proc stripe {x l nf k} {
+    expr {$x - [diff_width $l $nf] / 2.0 + 0.145 + $k * ($l + 0.29)}
+}
+
+proc gate_x {x l nf k} {
+    expr {[stripe $x $l $nf $k] + 0.145 + $l / 2.0}
+}
+
+# The generator's cell is centred on its diffusion in x. In y its edge away from the gate
+# contacts lies W/2 plus the poly end cap (0.13 um) from the channel centre, and for a PMOS
+# another 0.18 um of its own n-well.
+proc transistor {type name w l x y contact {nf 1}} {
     box 0 0 0 0
     set top [expr {$contact eq "top"}]
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 m 1 \
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf m 1 \
         guard 0 topc $top botc [expr {!$top}] full_metal 0 viasrc 0 viadrn 0 viagate 0
     select cell $name
     lassign [box values] x1 y1 x2 y2
@@ -158,26 +196,39 @@ proc tap {diffusion contact x1 x2 y} {
     rect metal1 [expr {$x1 - 0.1}] [expr {$y - 0.16}] [expr {$x2 + 0.1}] [expr {$y + 0.16}]
 }
 
+proc gate_line {x1 x2 y l} {
+    rect li [expr {$x1 - $l / 2.0}] [expr {$y - 0.085}] [expr {$x2 + $l / 2.0}] [expr {$y + 0.085}]
+}
+
 units microns
 snap internal
 load iref_mirror
 
 # CHANNEL
+set bypass_end [expr {$switch_x + 1.0}]
 foreach net $tracks {
     set y [track $net]
-    rect metal3 0 [expr {$y - 0.2}] $width [expr {$y + 0.2}]
+    set right [expr {$net in $short_tracks ? $bypass_end : $width}]
+    rect metal3 0 [expr {$y - 0.2}] $right [expr {$y + 0.2}]
 }
 
 # RAILS
-set mirror_x0 [expr {$switch_x + 5 * $switch_pitch + $mirror_gap}]
+set mirror_x0 [expr {$switch_x + 4 * $switch_pitch + $mirror_gap}]
 set mirror_x11 [expr {$mirror_x0 + 11 * $mirror_pitch}]
 set sink_x0 [expr {$mirror_x11 + $sink_gap}]
 tap psd psc 0.3 [expr {$width - 0.3}] $vss_y
 tap nsd nsc [expr {$switch_x - 0.8}] [expr {$mirror_x11 + 1.6}] $vdd_y
-rect nwell [expr {$switch_x - 1.2}] [expr {$vdd_y - 0.4}] [expr {$mirror_x11 + 2.0}] [expr {$cascode_y + 1.0}]
-riser VDD [expr {$mirror_x11 + 1.5}] $vdd_y
-riser VSS 0.6 $vss_y
-riser VSS [expr {$width - 0.4}] $vss_y
+rect nwell [expr {$switch_x - 1.2}] [expr {$vdd_y - 0.4}] [expr {$mirror_x11 + 2.0}] [expr {$cascode_y + 0.75}]
+
+# The supply risers also tie the shield tracks, and the right one the VSS end of the upper tap rail.
+set vdd_x [expr {$mirror_x11 + 1.5}]
+riser VDD_SHIELD $vdd_x $vdd_y
+via2 $vdd_x [track VDD] 0.2 0.2
+foreach x [list 0.6 [expr {$width - 0.4}]] {
+    riser VSS $x $vss_y
+    via2 $x [track VSS_SHIELD] 0.2 0.2
+}
+via1 [expr {$width - 0.4}] $upper_tap_y
 
 # PMOS MIRROR AND CASCODES
 set mirror_s [sd_offset $l_mirror]
@@ -186,6 +237,7 @@ set mirror_gate [expr {$mirror_y - [gate_offset pfet $w_mirror]}]
 set cascode_gate [expr {$cascode_y + [gate_offset pfet $w_mirror]}]
 set jog_y [expr {$mirror_y + 0.6}]
 set units [concat DUMMY $mirror_order DUMMY]
+set node_xs {}
 for {set i 0} {$i < [llength $units]} {incr i} {
     set unit [lindex $units $i]
     set x [expr {$mirror_x0 + $i * $mirror_pitch}]
@@ -216,33 +268,48 @@ for {set i 0} {$i < [llength $units]} {incr i} {
         continue
     }
 
-    lassign [dict get $cascode_of $unit] cascode net
     transistor pfet_01v8_lvt ${unit}_$i $w $l_mirror $x $y bottom
-    transistor pfet_01v8_lvt ${cascode}_$i $w_mirror $l_cascode $x $cascode_y top
-
-    # mirror drain to cascode source
     set drain [expr {$x + $mirror_s}]
-    set source [expr {$x - $cascode_s}]
     mcon $drain $y
-    mcon $source $cascode_y
-    rect metal1 [expr {$drain - 0.145}] $y [expr {$drain + 0.145}] [expr {$jog_y + 0.115}]
-    rect metal1 [expr {$source - 0.145}] [expr {$jog_y - 0.115}] [expr {$drain + 0.145}] [expr {$jog_y + 0.115}]
-    rect metal1 [expr {$source - 0.145}] [expr {$jog_y - 0.115}] [expr {$source + 0.145}] $cascode_y
-    if {[dict exists $node_line $unit]} {
-        via1 $source [expr {$jog_y + 0.5 + [dict get $node_line $unit] * $node_pitch}]
+
+    # MPN has no cascode: its drain is VCG, on its line between the rows.
+    if {$unit eq "MPN"} {
+        set line_y [expr {$jog_y + 0.5 + [dict get $node_line MPN] * $node_pitch}]
+        rect metal1 [expr {$drain - 0.145}] $y [expr {$drain + 0.145}] $line_y
+        via1 $drain $line_y
+        dict lappend node_xs MPN $drain
+        continue
     }
 
-    riser $net [expr {$x + $cascode_s}] $cascode_y
+    # mirror drain to the cascode sources, the outer stripes of a cascode
+    lassign [dict get $cascode_of $unit] cascode net fingers
+    transistor pfet_01v8_lvt ${cascode}_$i $w_mirror $l_cascode $x $cascode_y top $fingers
+    set sources {}
+    for {set k 0} {$k <= $fingers} {incr k 2} {
+        lappend sources [stripe $x $l_cascode $fingers $k]
+    }
+    set left [lindex $sources 0]
+    rect metal1 [expr {$drain - 0.145}] $y [expr {$drain + 0.145}] [expr {$jog_y + 0.115}]
+    rect metal1 [expr {$left - 0.145}] [expr {$jog_y - 0.115}] [expr {$drain + 0.145}] [expr {$jog_y + 0.115}]
+    foreach source $sources {
+        mcon $source $cascode_y
+        rect metal1 [expr {$source - 0.145}] [expr {$jog_y - 0.115}] [expr {$source + 0.145}] $cascode_y
+    }
+    if {[dict exists $node_line $unit]} {
+        via1 $left [expr {$jog_y + 0.5 + [dict get $node_line $unit] * $node_pitch}]
+        dict lappend node_xs $unit $left
+    }
+
+    riser $net [stripe $x $l_cascode $fingers 1] $cascode_y
 }
 
 # The units of one device share their middle node on a metal2 line between the rows.
 dict for {unit line} $node_line {
     set y [expr {$jog_y + 0.5 + $line * $node_pitch}]
-    set columns [lsearch -exact -all $units $unit]
-    set first [expr {$mirror_x0 + [lindex $columns 0] * $mirror_pitch - $cascode_s}]
-    set last [expr {$mirror_x0 + [lindex $columns end] * $mirror_pitch - $cascode_s}]
-    rect metal2 [expr {$first - 0.16}] [expr {$y - 0.14}] [expr {$last + 0.16}] [expr {$y + 0.14}]
+    set xs [lsort -real [dict get $node_xs $unit]]
+    rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.14}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.14}]
 }
+riser VCG [lindex [dict get $node_xs MPN] end] [expr {$jog_y + 0.5 + [dict get $node_line MPN] * $node_pitch}] metal1
 
 # gate lines
 set first [expr {$mirror_x0 + $mirror_pitch}]
@@ -250,27 +317,35 @@ set last [expr {$mirror_x0 + 10 * $mirror_pitch}]
 set middle [expr {$mirror_x0 + 5.5 * $mirror_pitch}]
 set gate_riser [expr {$mirror_x0 - 1.5}]
 rect li [expr {$gate_riser - 0.085}] [expr {$mirror_gate - 0.085}] [expr {$last + $l_mirror / 2.0}] [expr {$mirror_gate + 0.085}]
-rect li [expr {$first - $l_cascode / 2.0}] [expr {$cascode_gate - 0.085}] [expr {$last + $l_cascode / 2.0}] [expr {$cascode_gate + 0.085}]
+gate_line [expr {$first + $mirror_pitch}] [expr {$last - $mirror_pitch}] $cascode_gate $l_cascode
 riser VBP $gate_riser $mirror_gate
 riser VBPC_R [expr {$middle - $mirror_pitch}] $cascode_gate
 
 # NMOS LINES
-# Columns 0 to 4 hold the VBT mirror (MNCM, MNT) and columns 5 to 8 the lvt reference MNR.
-set sink_units {DUMMY MNCM MNT MNCM DUMMY DUMMYLVT MNR MNR DUMMYLVT}
-set sink_s [sd_offset $l_sink]
+# MNT sits between two dummies, and the six columns of MNR under MNRC between two lvt dummies.
+set sink_units {DUMMY MNT DUMMY DUMMYLVT MNR MNR MNR MNR MNR MNR DUMMYLVT}
 set sink_cascode_s [sd_offset $l_sink_cascode]
 set sink_gate [expr {$sink_y - [gate_offset nfet $w_sink]}]
 set sink_cascode_gate [expr {$sink_cascode_y + [gate_offset nfet $w_sink]}]
 set sink_jog [expr {($sink_y + $sink_cascode_y) / 2.0}]
+set nsr_y [expr {$vss_y + 0.55}]                      ;# MNR sources
+set vbn_r_y [expr {$sink_cascode_gate + 0.55}]        ;# MNRC drains
 set sink_xs {}
 for {set j 0} {$j < [llength $sink_units]} {incr j} {
     set unit [lindex $sink_units $j]
-    set x [expr {$sink_x0 + $j * $sink_pitch + ($j > 4 ? $sink_group_gap : 0)}]
+    if {$j == 0} {
+        set x $sink_x0
+    } elseif {$j == 3} {
+        set x [expr {$x + ($tail_pitch + $sink_pitch) / 2.0 + $sink_group_gap}]
+    } else {
+        set x [expr {$x + ($j > 3 ? $sink_pitch : $tail_pitch)}]
+    }
     lappend sink_xs $x
-    set type [expr {$j > 4 ? "nfet_01v8_lvt" : "nfet_01v8"}]
-    transistor $type ${unit}_$j $w_sink $l_sink $x $sink_y bottom
-    set source [expr {$x - $sink_s}]
-    set drain [expr {$x + $sink_s}]
+    set type [expr {$j > 2 ? "nfet_01v8_lvt" : "nfet_01v8"}]
+    set l [expr {$j > 2 ? $l_sink : $l_tail}]
+    transistor $type ${unit}_$j $w_sink $l $x $sink_y bottom
+    set source [expr {$x - [sd_offset $l]}]
+    set drain [expr {$x + [sd_offset $l]}]
     mcon $source $sink_y
     mcon $drain $sink_y
     switch -glob $unit {
@@ -282,46 +357,41 @@ for {set j 0} {$j < [llength $sink_units]} {incr j} {
         MNT {
             rect metal1 [expr {$source - 0.145}] $vss_y [expr {$source + 0.145}] $sink_y
             rect metal1 [expr {$drain - 0.145}] $sink_gate [expr {$drain + 0.145}] $sink_y
+            rect li [expr {$x - $l / 2.0}] [expr {$sink_gate - 0.085}] [expr {$drain + 0.085}] [expr {$sink_gate + 0.085}]
             mcon $drain $sink_gate
             riser VBT $drain $sink_y
         }
-        default {
-            if {$unit eq "MNCM"} {
-                rect metal1 [expr {$source - 0.145}] $vss_y [expr {$source + 0.145}] $sink_y
-                set cascode MNCMC
-                set top_net VCM
-            } else {
-                riser NSR $source $sink_y
-                set cascode MNRC
-                set top_net VBN_R
-            }
-            transistor $type ${cascode}_$j $w_sink $l_sink_cascode $x $sink_cascode_y top
+        MNR {
+            rect metal1 [expr {$source - 0.145}] $nsr_y [expr {$source + 0.145}] $sink_y
+            transistor $type MNRC_$j $w_sink $l_sink_cascode $x $sink_cascode_y top
             set upper [expr {$x - $sink_cascode_s}]
+            set cascode_drain [expr {$x + $sink_cascode_s}]
             mcon $upper $sink_cascode_y
+            mcon $cascode_drain $sink_cascode_y
             rect metal1 [expr {$drain - 0.145}] $sink_y [expr {$drain + 0.145}] [expr {$sink_jog + 0.115}]
-            rect metal1 [expr {$upper - 0.145}] [expr {$sink_jog - 0.115}] [expr {$drain + 0.145}] [expr {$sink_jog + 0.115}]
             rect metal1 [expr {$upper - 0.145}] [expr {$sink_jog - 0.115}] [expr {$upper + 0.145}] $sink_cascode_y
-            riser $top_net [expr {$x + $sink_cascode_s}] $sink_cascode_y
+            rect metal1 [expr {$cascode_drain - 0.145}] $sink_cascode_y [expr {$cascode_drain + 0.145}] $vbn_r_y
         }
     }
 }
 
-# gate lines
-proc gate_line {x1 x2 y l} {
-    rect li [expr {$x1 - $l / 2.0}] [expr {$y - 0.085}] [expr {$x2 + $l / 2.0}] [expr {$y + 0.085}]
-}
-gate_line [lindex $sink_xs 1] [lindex $sink_xs 3] $sink_gate $l_sink
-gate_line [lindex $sink_xs 6] [lindex $sink_xs 7] $sink_gate $l_sink
-gate_line [lindex $sink_xs 1] [lindex $sink_xs 3] $sink_cascode_gate $l_sink_cascode
-gate_line [lindex $sink_xs 6] [lindex $sink_xs 7] $sink_cascode_gate $l_sink_cascode
-foreach {left right} {1 3 6 7} {
-    set x1 [expr {[lindex $sink_xs $left] - $sink_cascode_s - 0.145}]
-    set x2 [expr {[lindex $sink_xs $right] + $sink_s + 0.145}]
-    rect metal1 $x1 [expr {$sink_jog - 0.115}] $x2 [expr {$sink_jog + 0.115}]
-}
-riser VBN_R [expr {[lindex $sink_xs 7] + 1.3}] $sink_gate
-riser VBNC [lindex $sink_xs 2] $sink_cascode_gate
-riser VBNC_R [expr {[lindex $sink_xs 6] + 1.7}] $sink_cascode_gate
+# MNR joins, gate lines and risers
+set columns [lsearch -exact -all $sink_units MNR]
+set first [lindex $sink_xs [lindex $columns 0]]
+set last [lindex $sink_xs [lindex $columns end]]
+set vbn_r_x [expr {$last + 1.3}]
+set vbnc_r_x [expr {$last + 2.0}]
+rect metal1 [expr {$first - $sink_cascode_s - 0.145}] [expr {$sink_jog - 0.115}] [expr {$last + [sd_offset $l_sink] + 0.145}] [expr {$sink_jog + 0.115}]
+rect metal1 [expr {$first - [sd_offset $l_sink] - 0.145}] [expr {$nsr_y - 0.115}] [expr {$last - [sd_offset $l_sink] + 0.145}] [expr {$nsr_y + 0.115}]
+rect metal1 [expr {$first + $sink_cascode_s - 0.145}] [expr {$vbn_r_y - 0.115}] $vbn_r_x [expr {$vbn_r_y + 0.115}]
+gate_line $first $last $sink_gate $l_sink
+gate_line $first $last $sink_cascode_gate $l_sink_cascode
+rect li $last [expr {$sink_gate - 0.085}] [expr {$vbn_r_x + 0.085}] [expr {$sink_gate + 0.085}]
+rect li $last [expr {$sink_cascode_gate - 0.085}] [expr {$vbnc_r_x + 0.085}] [expr {$sink_cascode_gate + 0.085}]
+riser NSR [expr {$first - [sd_offset $l_sink]}] $sink_y
+riser VBN_R $vbn_r_x $sink_gate
+via1 $vbn_r_x $vbn_r_y
+riser VBNC_R $vbnc_r_x $sink_cascode_gate
 
 # BYPASS SWITCHES
 set switch_s [sd_offset $l_switch]
@@ -347,12 +417,15 @@ via1 [expr {$x - 0.7}] $inverter_gate
 riser BYPASS [expr {$x - 0.7}] $switch_n_gate
 
 # transmission gates, one column for each filter
+# Alternate columns are mirrored, so that posts of neighbouring columns carry like lines, and a
+# VSS riser runs up the middle of each column between its raw and filtered posts.
 set column 1
 foreach {line raw filtered} {N VBN_R VBN C VBNC_R VBNC P VBPC_R VBPC V VREG_R VREG} {
     set x [expr {$switch_x + $column * $switch_pitch}]
     transistor pfet_01v8_lvt MBY${line}P $w_switch_p $l_switch_p $x $mirror_y top
     transistor nfet_01v8_lvt MBY${line}N $w_switch $l_switch $x $switch_n_y bottom
-    foreach side {-1 1} net [list $raw $filtered] {
+    set nets [expr {$column % 2 ? [list $raw $filtered] : [list $filtered $raw]}]
+    foreach side {-1 1} net $nets {
         set post [expr {$x + $side * $switch_post}]
         foreach y [list $mirror_y $switch_n_y] offset [list $switch_p_s $switch_s] {
             set sd [expr {$x + $side * $offset}]
@@ -362,49 +435,155 @@ foreach {line raw filtered} {N VBN_R VBN C VBNC_R VBNC P VBPC_R VBPC V VREG_R VR
         via1 $post $mirror_y
         riser $net $post $switch_n_y metal1
     }
+    rect metal2 [expr {$x - 0.15}] [expr {$switch_n_y - 0.3}] [expr {$x + 0.15}] [track VSS_SHIELD]
+    via2 $x [track VSS_SHIELD] 0.2 0.2
     incr column
 }
 set first [expr {$switch_x + $switch_pitch}]
 set last [expr {$switch_x + 4 * $switch_pitch}]
 gate_line [expr {$switch_x - 0.8}] $last $switch_n_gate $l_switch
-gate_line $first $last $switch_p_gate $l_switch_p
-riser BYPASS_B $first $switch_p_gate
 
-# VCM diode
-set x [expr {$switch_x + 5 * $switch_pitch}]
-set diode_gate [expr {$mirror_y + [gate_offset pfet $w_switch]}]
-transistor pfet_01v8 MPCM $w_switch $l_switch $x $mirror_y top
-mcon [expr {$x - $switch_s}] $mirror_y
-rect metal1 [expr {$x - $switch_s - 0.145}] $vdd_y [expr {$x - $switch_s + 0.145}] $mirror_y
-rect li $x [expr {$diode_gate - 0.085}] [expr {$x + $switch_s + 0.085}] [expr {$diode_gate + 0.085}]
-rect li [expr {$x + $switch_s - 0.085}] $mirror_y [expr {$x + $switch_s + 0.085}] $diode_gate
-lift [expr {$x + $switch_s}] $mirror_y
-riser VCM [expr {$x + $switch_s}] [expr {$mirror_y + 0.45}] metal1
+# The PMOS gate line reaches the inverter output beside the first column, in metal1 over the
+# inverter's own gate line.
+set strap_x [expr {$first - $switch_pitch / 2.0 + 0.3}]
+rect li [expr {$strap_x - 0.085}] [expr {$switch_p_gate - 0.085}] [expr {$last + $l_switch_p / 2.0}] [expr {$switch_p_gate + 0.085}]
+mcon $strap_x $switch_p_gate
+rect metal1 [expr {$switch_x + $switch_s - 0.145}] [expr {$mirror_y + 0.45}] [expr {$strap_x + 0.145}] [expr {$switch_p_gate + 0.115}]
+
+# UPPER ROWS
+# MCLR takes two rows in a well of its own, its drains strapped up to its gate line in li. It
+# rises at its left end, where the mirror below has no riser. MCMR, MPVS in a VDD well, and
+# MNVD and MNV sit to its right. The tap rail over them is VCM over MCLR and MCMR, whose
+# sources it takes, VDD over MPVS, and VSS at the right end.
+set clamp_xc [expr {$clamp_x + [diff_width $l_clamp $fingers_clamp] / 2.0}]
+set clamp_right [expr {$clamp_x + [diff_width $l_clamp $fingers_clamp]}]
+set vclp_x [expr {$clamp_x - 1.3}]
+set vcm_x [expr {$clamp_x - 0.7}]
+set follower_x [expr {$clamp_right + 0.85}]
+set follower_xc [expr {$follower_x + [diff_width $l_follower $fingers_follower] / 2.0}]
+set follower_y [expr {$follower_y0 + $w_follower / 2.0}]
+set follower_bar [expr {$follower_y0 - 0.45}]
+set vcg_x [expr {$follower_x + [diff_width $l_follower $fingers_follower] + 0.45}]
+set vdd_upper_x [expr {$vcg_x + 0.6}]
+set source_well [expr {$vcg_x + 0.4}]
+set source_xc [expr {$source_well + 0.18 + [diff_width $l_clamp_source 1] / 2.0}]
+set source_well_right [expr {$source_xc + [diff_width $l_clamp_source 1] / 2.0 + 0.3}]
+set diode_x [expr {$source_well_right + 0.45 + [diff_width $l_clamp_sink 1] / 2.0}]
+set clamp_sink_x [expr {$diode_x + 2.0}]
+
+# MCLR
+for {set row 0} {$row < $clamp_rows} {incr row} {
+    set y [expr {$upper_y + $row * $upper_pitch + $w_clamp / 2.0}]
+    set pad [expr {$y + [gate_offset pfet $w_clamp]}]
+    transistor pfet_01v8_lvt MCLR_$row $w_clamp $l_clamp $clamp_xc $y top $fingers_clamp
+    for {set k 0} {$k <= $fingers_clamp} {incr k} {
+        set x [stripe $clamp_xc $l_clamp $fingers_clamp $k]
+        if {$k % 2} {
+            rect li [expr {$x - 0.085}] $y [expr {$x + 0.085}] $pad
+        } else {
+            mcon $x $y
+        }
+    }
+    rect li [expr {$vclp_x - 0.085}] [expr {$pad - 0.085}] \
+        [expr {[stripe $clamp_xc $l_clamp $fingers_clamp $fingers_clamp] + 0.085}] [expr {$pad + 0.085}]
+    rect metal1 [expr {$vcm_x - 0.145}] [expr {$y - 0.115}] \
+        [expr {[stripe $clamp_xc $l_clamp $fingers_clamp [expr {$fingers_clamp / 2 * 2}]] + 0.145}] [expr {$y + 0.115}]
+    mcon $vclp_x $pad
+    via1 $vclp_x $pad
+}
+riser VCLP $vclp_x [expr {$upper_y + $w_clamp / 2.0 + [gate_offset pfet $w_clamp]}] metal1
+rect metal1 [expr {$vcm_x - 0.145}] [expr {$upper_y + $w_clamp / 2.0}] [expr {$vcm_x + 0.145}] $upper_tap_y
+riser VCM $vcm_x $upper_tap_y metal1
+tap nsd nsc [expr {$clamp_x + 0.3}] [expr {$clamp_right - 0.3}] $upper_tap_y
+rect nwell [expr {$clamp_x - 0.4}] [expr {$upper_y - 0.31}] [expr {$clamp_right + 0.4}] [expr {$upper_tap_y + 0.45}]
+
+# MCMR
+# Its drains share a bar under it that the mirror's VDD riser crosses.
+transistor nfet_01v8_lvt MCMR $w_follower $l_follower $follower_xc $follower_y top $fingers_follower
+for {set k 0} {$k <= $fingers_follower} {incr k} {
+    set x [stripe $follower_xc $l_follower $fingers_follower $k]
+    mcon $x $follower_y
+    if {$k % 2} {
+        rect metal1 [expr {$x - 0.145}] $follower_bar [expr {$x + 0.145}] $follower_y
+    } else {
+        rect metal1 [expr {$x - 0.145}] $follower_y [expr {$x + 0.145}] $upper_tap_y
+    }
+}
+set last_source [stripe $follower_xc $l_follower $fingers_follower $fingers_follower]
+rect metal1 [expr {[stripe $follower_xc $l_follower $fingers_follower 1] - 0.145}] [expr {$follower_bar - 0.115}] \
+    [expr {max($vdd_x + 0.16, $last_source - 0.645)}] [expr {$follower_bar + 0.115}]
+via1 $vdd_x $follower_bar
+rect metal1 [expr {$vcm_x - 0.16}] [expr {$upper_tap_y - 0.16}] [expr {$last_source + 0.145}] [expr {$upper_tap_y + 0.16}]
+set follower_pad [expr {$follower_y + [gate_offset nfet $w_follower]}]
+rect li [expr {[gate_x $follower_xc $l_follower $fingers_follower 0] - $l_follower / 2.0}] [expr {$follower_pad - 0.085}] \
+    [expr {$vcg_x + 0.085}] [expr {$follower_pad + 0.085}]
+riser VCG $vcg_x $follower_pad
+
+# MPVS
+set source_y [expr {$upper_tap_y - 1.0 - $w_clamp_source / 2.0}]
+set source_left [stripe $source_xc $l_clamp_source 1 0]
+set source_right [stripe $source_xc $l_clamp_source 1 1]
+rect metal1 [expr {$vdd_upper_x - 0.16}] [expr {$upper_tap_y - 0.16}] [expr {$source_well_right - 0.1}] [expr {$upper_tap_y + 0.16}]
+riser VDD_SHIELD $vdd_upper_x $upper_tap_y metal1
+via2 $vdd_upper_x [track VDD] 0.2 0.2
+transistor pfet_01v8_lvt MPVS $w_clamp_source $l_clamp_source $source_xc $source_y top
+mcon $source_left $source_y
+rect metal1 [expr {$source_left - 0.145}] $source_y [expr {$source_left + 0.145}] $upper_tap_y
+mcon $source_right $source_y
+riser VBP $source_xc [expr {$source_y + [gate_offset pfet $w_clamp_source]}]
+tap nsd nsc [expr {$source_well + 0.5}] [expr {$source_well_right - 0.5}] $upper_tap_y
+rect nwell $source_well [expr {$source_y - $w_clamp_source / 2.0 - 0.31}] $source_well_right [expr {$upper_tap_y + 0.45}]
+
+# MNVD and MNV
+# Their sources share a bar under the row to the right VSS riser, and their gates a gate line
+# that the diode's drain reaches in li.
+set sink_row [expr {$upper_y + $w_clamp_sink / 2.0}]
+set sink_pad [expr {$sink_row + [gate_offset nfet $w_clamp_sink]}]
+set sink_bar [expr {$upper_y - 0.45}]
+transistor nfet_01v8_lvt MNVD $w_clamp_sink $l_clamp_sink $diode_x $sink_row top
+transistor nfet_01v8_lvt MNV $w_clamp_sink $l_clamp_sink $clamp_sink_x $sink_row top
+set vnv_x [stripe $diode_x $l_clamp_sink 1 0]
+foreach x [list [stripe $diode_x $l_clamp_sink 1 1] [stripe $clamp_sink_x $l_clamp_sink 1 1]] {
+    mcon $x $sink_row
+    rect metal1 [expr {$x - 0.145}] $sink_bar [expr {$x + 0.145}] $sink_row
+}
+rect metal1 [expr {[stripe $diode_x $l_clamp_sink 1 1] - 0.145}] [expr {$sink_bar - 0.115}] [expr {$width - 0.24}] [expr {$sink_bar + 0.115}]
+via1 [expr {$width - 0.4}] $sink_bar
+rect li [expr {$vnv_x - 0.085}] $sink_row [expr {$vnv_x + 0.085}] $sink_pad
+rect li [expr {$vnv_x - 0.085}] [expr {$sink_pad - 0.085}] [expr {$clamp_sink_x + $l_clamp_sink / 2.0}] [expr {$sink_pad + 0.085}]
+mcon $vnv_x $sink_row
+rect metal1 [expr {$vnv_x - 0.145}] $sink_row [expr {$vnv_x + 0.145}] [expr {$source_y + 0.115}]
+rect metal1 [expr {$source_right - 0.145}] [expr {$source_y - 0.115}] [expr {$vnv_x + 0.145}] [expr {$source_y + 0.115}]
+riser VCLP [stripe $clamp_sink_x $l_clamp_sink 1 0] $sink_row
+tap psd psc [expr {$source_well_right + 0.6}] [expr {$width - 0.6}] $upper_tap_y
+rect metal1 [expr {$width - 0.7}] [expr {$upper_tap_y - 0.16}] [expr {$width - 0.24}] [expr {$upper_tap_y + 0.16}]
 
 # RESISTORS
+# Filter resistors alternate in direction, so that like ends of neighbours face each other.
 set head_y [expr {$res_y + 1.08}]
 set x $res_x
 foreach {name length fingers ends} [list \
         RFN $res_filter $fingers_filter {VBN_R VBN} \
-        RFC $res_filter $fingers_filter {VBNC_R VBNC} \
+        RFC $res_filter $fingers_filter {VBNC VBNC_R} \
         RFP $res_filter $fingers_filter {VBPC_R VBPC} \
-        RFV $res_filter $fingers_filter {VREG_R VREG} \
-        RREG $res_reg $fingers_reg {VSS VREG_R} \
-        RNR $res_nr $fingers_nr {NSR VSS} \
+        RFV $res_filter $fingers_filter {VREG VREG_R} \
+        RNR $res_nr $fingers_nr {VSS NSR} \
         RNC $res_nc $fingers_nc {VBN_R VBNC_R} \
         RPC $res_pc $fingers_pc {VBPC_R VBP} \
-        RIB $res_ib $fingers_ib {IBIAS VBPC_R}] {
+        RREG $res_reg $fingers_reg {VREG_R VSS} \
+        RIB $res_ib $fingers_ib {IBIAS VBPC_R} \
+        RCG $res_cg $fingers_cg {VBNC_R VCG}] {
     set right [resistor $name $length $fingers $x $res_y]
     drop [lindex $ends 0] [expr {$x + 0.175}] $head_y
     drop [lindex $ends 1] [expr {$right - 0.175}] $head_y
     set x [expr {$right + $res_gap}]
 }
 
-# FILTER CAPACITORS
+# CAPACITORS
 # Each top plate comes down on metal4 to its track, and each bottom plate on metal3 to VSS,
 # the top track, which no other metal3 crosses.
 set column 0
-foreach {name net} {CFN VBN CFC VBNC CFP VBPC CFV VREG} {
+foreach {name net} {CFN VBN CFC VBNC CFP VBPC CFV VREG CVM VCM} {
     set x [expr {$cap_x + $column * $cap_pitch}]
     capacitor $name $x $cap_y
     set plate_x [expr {$x + $plate_strap}]
@@ -416,7 +595,7 @@ foreach {name net} {CFN VBN CFC VBNC CFP VBPC CFV VREG} {
 
 # PORTS
 set index 1
-foreach net {IBIAS BYPASS VBP VBPC VBN VBNC VBT VCM VREG VDD VSS} {
+foreach net {IBIAS BYPASS VBP VBPC VBN VBNC VBT VCM VCG VCLP VREG VDD VSS} {
     pin $net metal3 0.5 [track $net] $index
     incr index
 }

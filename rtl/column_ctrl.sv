@@ -16,7 +16,8 @@ module column_ctrl #(
     output logic [5:0] row_addr,
     output logic       sample,
     output logic       done,
-    output logic       bias_bypass   // shorts the bias filters until the first clock after reset
+    output logic       out_of_range,  // the search ended on an end code
+    output logic       bias_bypass    // shorts the bias filters until the first clock after reset
 );
 
     typedef enum logic [1:0] {IDLE, CAL, PASS, FRAME} phase_t;
@@ -151,6 +152,15 @@ module column_ctrl #(
             bias_bypass <= 1'b1;
         else
             bias_bypass <= 1'b0;
+
+    // RANGE FLAG
+    // Taken on the last decision, with done. The search never tries a code past either end, so an
+    // offset that needs exactly -32 or +31 raises the flag as well.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            out_of_range <= 1'b0;
+        else if (phase == CAL && step == CAL_LAST)
+            out_of_range <= comp ? sar[5:1] == 5'b00000 : sar[5:1] == 5'b11111;
 
     // TRIM SEARCH
     // Bit b is tried from clock 15 - 2b. Its decision is latched at the falling edge of the

@@ -3,7 +3,7 @@
 .include readout.spice
 .include pixel_column.spice
 
-.subckt column VDD VSS IBIAS BYPASS IOUT CK CAL RSTMODE D5 D4 D3 D2 D1 D0 DOUT
+.subckt column VDD VSS IBIAS BYPASS IOUT CLAMP CK CAL RSTMODE D5 D4 D3 D2 D1 D0 DOUT
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23 SEL24 SEL25 SEL26 SEL27 SEL28 SEL29 SEL30 SEL31
 + SEL32 SEL33 SEL34 SEL35 SEL36 SEL37 SEL38 SEL39 SEL40 SEL41 SEL42 SEL43 SEL44 SEL45 SEL46 SEL47
@@ -17,7 +17,7 @@
 + PD32 PD33 PD34 PD35 PD36 PD37 PD38 PD39 PD40 PD41 PD42 PD43 PD44 PD45 PD46 PD47
 + PD48 PD49 PD50 PD51 PD52 PD53 PD54 PD55 PD56 PD57 PD58 PD59 PD60 PD61 PD62 PD63
 
-xreadout IBIAS BYPASS COL IOUT CK CAL RSTMODE D5 D4 D3 D2 D1 D0 DOUT VDD VSS readout
+xreadout IBIAS BYPASS COL IOUT CLAMP CK CAL RSTMODE D5 D4 D3 D2 D1 D0 DOUT VDD VSS readout
 xpixels COL VSS
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23 SEL24 SEL25 SEL26 SEL27 SEL28 SEL29 SEL30 SEL31

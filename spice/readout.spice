@@ -7,14 +7,15 @@
 .include ../build/netlist/comparator.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.subckt readout IBIAS BYPASS COL IOUT CK CAL RSTMODE D5 D4 D3 D2 D1 D0 DOUT VDD VSS
+.subckt readout IBIAS BYPASS COL IOUT CLAMP CK CAL RSTMODE D5 D4 D3 D2 D1 D0 DOUT VDD VSS
 
 * BIAS
-xbias IBIAS BYPASS VBP VBPC VBN VBNC VBT VCM VREG VDD VSS iref_mirror
+xbias IBIAS BYPASS VBP VBPC VBN VBNC VBT VCM VCG VCLP VREG VDD VSS iref_mirror
 
 * SIGNAL PATH
 xconveyor COL X MODE_LATE MODE_LATE_B VBN VBT VREG VDD VSS conveyor
-xsubtractor X S IOUT CIN CAL CAL_B TO_VBP TO_VBP_B TO_X TO_X_B TO_J TO_J_B VBP VBPC VBN VBNC VDD VSS subtractor
+xsubtractor X S IOUT CIN CAL CAL_B TO_VBP TO_VBP_B TO_X TO_X_B TO_J TO_J_B VBP VBPC VBN VBNC VCG VCLP CLAMP VDD VSS
++ subtractor
 xdac S D5 D4 D3 D2 D1 D0 VBN VBNC VBT VDD VSS trim_dac
 * The comparator's tail and half-LSB sink take the undegenerated line.
 xcomparator CIN CK CAL DOUT VCM VBT VBNC VDD VSS comparator
@@ -58,5 +59,7 @@ cw_vbp VBP VSS 20f
 cw_vbpc VBPC VSS 20f
 cw_vcm VCM VSS 20f
 cw_vreg VREG VSS 15f
+cw_vcg VCG VSS 20f
+cw_vclp VCLP VSS 20f
 
 .ends readout

@@ -10,9 +10,12 @@ def square(t, period, high, delay=0.0):
     return high if t >= delay and phase < period / 2 else 0.0
 
 
-def write_calibrate(folder, done_after_edges, rst_release=50e-9, reads=(-40e-9, 70e-9)):
+def write_calibrate(folder, done_after_edges, rst_release=50e-9, reads=(-40e-9, 70e-9), clamps=None, lifts=None,
+                    columns="time ck rst_n done sample iout clamp lift"):
     # read k is sampled at 2.3 us + k * 0.15 us, in the middle of its own level
-    lines = ["time ck rst_n done sample iout"]
+    clamps = clamps or [0.5e-9] * len(reads)
+    lifts = lifts or [0.02] * len(reads)
+    lines = [columns]
     step = 1e-9
     for index in range(int(3e-6 / step)):
         t = index * step
@@ -22,7 +25,7 @@ def write_calibrate(folder, done_after_edges, rst_release=50e-9, reads=(-40e-9, 
         slot = min(max(round((t - 2.3e-6) / 150e-9), 0), len(reads) - 1)
         sample = 1.8 if 0 <= t - 2.3e-6 - slot * 150e-9 < 50e-9 else 0.0
         iout = reads[slot]
-        lines.append(f"{t:.9e} {ck} {rst_n} {done} {sample} {iout}")
+        lines.append(f"{t:.9e} {ck} {rst_n} {done} {sample} {iout} {clamps[slot]} {lifts[slot]}")
     (folder / "calibrate.dat").write_text("\n".join(lines) + "\n")
 
 
@@ -53,6 +56,51 @@ def test_calibrate_keeps_the_sign_of_the_worst_dark_row(tmp_path, capsys, reads)
     assert "dark_row_na = -90\n" in printed
     assert "dark_offset_na = 90\n" in printed
     assert "fs_read_ua = 4.4\n" in printed
+
+
+@pytest.mark.parametrize("reads, clamps, worst", [
+    ((-40e-9, 70e-9, 12e-9), (30e-9, 1.5e-9, 0.4e-9), 1.5),
+    ((12e-9, 70e-9, -40e-9), (0.4e-9, 1.5e-9, 30e-9), 1.5),
+    ((20e-9, 70e-9, 12e-9), (3.1e-9, 1.5e-9, 0.4e-9), 3.1),
+])
+def test_calibrate_takes_the_clamp_at_positive_dark_reads_only(tmp_path, capsys, reads, clamps, worst):
+    write_calibrate(tmp_path, done_after_edges=17, reads=reads, clamps=clamps)
+    assert bench.main(["calibrate", str(tmp_path), "--reads", "3"]) == 0
+    assert f"clamp_at_dark_na = {worst}\n" in capsys.readouterr().out
+
+
+def test_calibrate_without_a_clamp_column_fails(tmp_path, capsys):
+    write_calibrate(tmp_path, done_after_edges=17, columns="time ck rst_n done sample iout current lift")
+    assert bench.main(["calibrate", str(tmp_path), "--reads", "2"]) == 1
+
+
+def test_calibrate_without_a_lift_column_fails(tmp_path, capsys):
+    write_calibrate(tmp_path, done_after_edges=17, columns="time ck rst_n done sample iout clamp s")
+    assert bench.main(["calibrate", str(tmp_path), "--reads", "2"]) == 1
+
+
+@pytest.mark.parametrize("reads, lifts, worst", [
+    ((20e-9, 35e-9, 60e-9, 4.4e-6), (0.02, 0.04, 0.15, 0.3), 35),
+    ((60e-9, 35e-9, 20e-9, 4.4e-6), (0.15, 0.04, 0.02, 0.3), 35),
+    ((60e-9, 35e-9, 20e-9, 4.4e-6), (0.099, 0.04, 0.02, 0.3), 60),
+])
+def test_calibrate_counts_a_clipped_dark_read_and_leaves_it_out(tmp_path, capsys, reads, lifts, worst):
+    write_calibrate(tmp_path, done_after_edges=17, reads=reads, lifts=lifts)
+    assert bench.main(["calibrate", str(tmp_path), "--rows", "d,d,d,f", "--reads", "4"]) == 0
+    printed = capsys.readouterr().out
+    assert f"clipped_reads = {0 if worst == 60 else 1}\n" in printed
+    assert f"dark_offset_na = {worst}\n" in printed
+    assert "fs_read_ua = 4.4\n" in printed
+
+
+def test_calibrate_fails_when_every_dark_read_is_clipped(tmp_path, capsys):
+    write_calibrate(tmp_path, done_after_edges=17, reads=(20e-9, 4.4e-6), lifts=(0.2, 0.3))
+    assert bench.main(["calibrate", str(tmp_path), "--rows", "d,f", "--reads", "2"]) == 1
+
+
+def test_clamp_at_dark_fails_with_no_positive_dark_read():
+    with pytest.raises(bench.measure.MeasureError):
+        bench.clamp_at_dark([-40e-9, 4e-6], [30e-9, 0.0], ["d", "f"])
 
 
 def test_calibrate_fails_on_a_missing_read(tmp_path, capsys):
@@ -94,12 +142,12 @@ def frame_reads(first=-60e-9, again=(-70e-9, 100e-9)):
 
 
 def write_frame(folder, reads):
-    lines = ["time iout sample"]
+    lines = ["time iout clamp lift sample"]
     for index, value in enumerate(reads):
         start = index * 500e-9
         for t, strobe in ((start, 0.0), (start + 100e-9, 0.0), (start + 101e-9, 1.8), (start + 200e-9, 1.8),
                           (start + 201e-9, 0.0)):
-            lines.append(f"{t:.9e} {value} {strobe}")
+            lines.append(f"{t:.9e} {value} {0.2e-9} {0.02} {strobe}")
     (folder / "frame.dat").write_text("\n".join(lines) + "\n")
 
 
@@ -118,6 +166,30 @@ def test_frame_takes_the_worst_dark_row_over_both_frames(tmp_path, capsys, first
     assert f"dark_rows_max_na = {worst}\n" in printed
     assert f"next_frame_dark_max_na = {worst_again}\n" in printed
     assert "full_rows_min_ua = 4.4\n" in printed
+    assert f"dark_after_full_na = {first * 1e9:g}\n" in printed
+
+
+def test_frame_tail_is_the_mean_after_a_full_row_less_the_mean_of_the_next_frame(tmp_path, capsys):
+    reads = frame_reads(first=20e-9, again=(40e-9, 100e-9))
+    reads[64] = 40e-9
+    write_frame(tmp_path, reads)
+    assert bench.main(["frame", str(tmp_path)] + FRAME_OPTIONS) == 0
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # dark rows after a full row read 20 nA; the next frame's dark rows 40, 40 and 100 nA
+    assert float(found["tail_after_full_na"]) == pytest.approx(20 - 60)
+
+
+@pytest.mark.parametrize("reads, worst", [
+    ([4.4e-6, -90e-9, 30e-9, 4.4e-6, 20e-9, 50e-9], -90),
+    ([4.4e-6, 20e-9, -90e-9, 4.4e-6, 50e-9, 30e-9], 50),
+])
+def test_dark_after_full_takes_only_the_rows_that_follow_a_full_row(reads, worst):
+    assert bench.dark_after_full(reads, ["f", "d", "d"]) * 1e9 == pytest.approx(worst)
+
+
+def test_dark_after_full_fails_with_no_full_row():
+    with pytest.raises(bench.measure.MeasureError):
+        bench.dark_after_full([30e-9, 2.8e-6, 20e-9], ["d", "l"])
 
 
 def test_frame_fails_when_the_run_stops_before_the_next_frame(tmp_path, capsys):

@@ -50,16 +50,22 @@ def test_table_gives_microvolts_and_the_total():
     assert "   * - total\n     - 510" in text
 
 
-def test_a_log_without_terms_fails(tmp_path, capsys):
-    log = tmp_path / "run.log"
-    log.write_text("inoise_total = 3e-4\n")
-    assert noise_terms.main([str(log)]) == 1
-    assert "no TERMS section" in capsys.readouterr().err
+def test_a_case_file_without_devices_fails(tmp_path, capsys):
+    for case in ("dark", "full"):
+        (tmp_path / f"noise_terms_{case}.txt").write_text("inoise_total = 3e-4\n")
+    assert noise_terms.main([str(tmp_path)]) == 1
+    assert "no total or no devices" in capsys.readouterr().err
 
 
-def test_a_missing_log_fails(tmp_path, capsys):
-    assert noise_terms.main([str(tmp_path / "absent.log")]) == 1
+def test_a_missing_run_folder_fails(tmp_path, capsys):
+    assert noise_terms.main([str(tmp_path / "absent")]) == 1
     assert "error:" in capsys.readouterr().err
+
+
+def test_the_table_reads_the_bench_files(tmp_path, capsys):
+    write_noise_run(tmp_path)
+    assert noise_terms.main([str(tmp_path)]) == 0
+    assert "subtractor MPOUT" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("term, line", [
@@ -87,3 +93,50 @@ def test_budget_table_sums_the_lines_in_millivolts():
     assert "   * - MP_in and MP_out\n     - 0.35\n     - 0.40" in grouped
     assert "   * - I_sub and the centring current\n     - 0.45\n     - 0.10" in grouped
     assert "   * - the rest\n     - 0.15\n     - 0.02" in grouped
+
+
+def write_noise_run(folder, dark=(3e-4, 4e-4), full=(6e-4, 3e-4), reset=250.0):
+    """The files of a noise bench run: per-device terms of each case (readout, next stage) and the log."""
+    for case, (readout, stage) in (("dark", dark), ("full", full)):
+        total = math.hypot(readout, stage)
+        (folder / f"noise_terms_{case}.txt").write_text("\n".join([
+            f"inoise_total = {total:.10e}",
+            f"inoise_total.m.xcol.xreadout.xsubtractor.xmpout.msky130_fd_pr__pfet_01v8_lvt = {readout:.10e}",
+            f"inoise_total.m.xnext.xdiode.msky130_fd_pr__pfet_01v8 = {stage:.10e}",
+            f"inoise_total.m.xnext.xdiode.msky130_fd_pr__pfet_01v8.id = {stage:.10e}",
+        ]) + "\n")
+    (folder / "run.log").write_text(f"reset_level = 0.85\nvn_reset_uv = {reset}\n")
+
+
+def figures_of(capsys):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+
+
+@pytest.mark.parametrize("dark, full, gate", [((3e-4, 4e-4), (6e-4, 3e-4), 600), ((6e-4, 3e-4), (3e-4, 4e-4), 600)])
+def test_noise_bench_takes_the_next_stage_out_and_the_worst_case(tmp_path, capsys, dark, full, gate):
+    write_noise_run(tmp_path, dark, full)
+    assert noise_terms.main(["--bench", str(tmp_path)]) == 0
+    found = figures_of(capsys)
+    assert found["vn_gate_uv"] == pytest.approx(gate)
+    assert found["vn_dark_uv"] == pytest.approx(dark[0] * 1e6)
+    assert found["next_stage_uv"] == pytest.approx(400)
+    assert found["vn_total_uv"] == pytest.approx(math.hypot(250, gate))
+
+
+def test_noise_bench_without_the_next_stage_fails(tmp_path, capsys):
+    write_noise_run(tmp_path)
+    text = (tmp_path / "noise_terms_full.txt").read_text()
+    (tmp_path / "noise_terms_full.txt").write_text("\n".join(l for l in text.splitlines() if "xnext" not in l) + "\n")
+    assert noise_terms.main(["--bench", str(tmp_path)]) == 1
+
+
+def test_noise_bench_without_its_reset_figure_fails(tmp_path, capsys):
+    write_noise_run(tmp_path)
+    (tmp_path / "run.log").write_text("reset_level = 0.85\n")
+    assert noise_terms.main(["--bench", str(tmp_path)]) == 1
+
+
+def test_noise_bench_with_a_missing_case_fails(tmp_path, capsys):
+    write_noise_run(tmp_path)
+    (tmp_path / "noise_terms_dark.txt").unlink()
+    assert noise_terms.main(["--bench", str(tmp_path)]) == 1

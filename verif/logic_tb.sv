@@ -15,7 +15,7 @@ module logic_tb;
     logic         rst_n = 1'b0;
     logic         comp;
     logic [5:0]   trim;
-    logic         cal, rstmode, row_sel, row_rst, row_all, sample, done, bias_bypass;
+    logic         cal, rstmode, row_sel, row_rst, row_all, sample, done, out_of_range, bias_bypass;
     logic [5:0]   row_addr;
     logic [127:0] rows;
     logic [63:0]  sel, rst;
@@ -53,6 +53,10 @@ module logic_tb;
         int found;
         found = $rtoi($floor(0.5 - offset));
         return found < -32 ? -32 : found > 31 ? 31 : found;
+    endfunction
+
+    function automatic bit at_end(input int found);
+        return found == -32 || found == 31;
     endfunction
 
     // Reference search with every decision inverted, which is what the register takes when
@@ -132,8 +136,9 @@ module logic_tb;
     always @(sel) if ($countones(sel) > 1) overlaps++;
     always @(posedge done) done_clock = clock;
 
-    // HELD CODE
-    // Sampled a nanosecond after each edge, because the final code and done change on the same edge.
+    // HELD CODE AND RANGE FLAG
+    // Sampled a nanosecond after each edge, because the final code, done and out_of_range change
+    // on the same edge.
     logic [5:0] held;
     bit         holding = 1'b0;
 
@@ -141,6 +146,8 @@ module logic_tb;
         #1;
         if (holding && rst_n === 1'b1 && done === 1'b1 && trim !== held)
             fail($sformatf("trim moves from %0d to %0d after done", code(held), code(trim)));
+        if (rst_n === 1'b1 && out_of_range !== (done === 1'b1 && at_end(code(trim))))
+            fail($sformatf("out_of_range is %b with done %b and trim %0d", out_of_range, done, code(trim)));
         held = trim;
         holding = rst_n === 1'b1 && done === 1'b1;
     end
@@ -150,21 +157,22 @@ module logic_tb;
             fail("done falls without a reset");
 
     // TRIM SEARCH
-    task automatic search(input real offset, input real late, input int expected, input string label);
+    task automatic search(input real offset, input real late, input int expected, input bit flagged,
+            input string label);
         column.offset = offset;
         column.late = late;
         reset_and_release();
         to_clock(DEADLINE, 1.0);
-        if (done !== 1'b1 || code(trim) != expected) begin
-            fail($sformatf("%s, offset %.3f LSB: clock %0d has done %b and trim %0d, expected %0d",
-                label, offset, DEADLINE, done, code(trim), expected));
+        if (done !== 1'b1 || code(trim) != expected || out_of_range !== flagged) begin
+            fail($sformatf("%s, offset %.3f LSB: clock %0d has done %b, trim %0d and out_of_range %b, expected %0d and %b",
+                label, offset, DEADLINE, done, code(trim), out_of_range, expected, flagged));
         end else begin
             repeat (HOLD) begin
                 @(posedge clk);
                 #1;
-                if (done !== 1'b1 || code(trim) != expected) begin
-                    fail($sformatf("%s, offset %.3f LSB: code not held, trim %0d at clock %0d",
-                        label, offset, code(trim), clock));
+                if (done !== 1'b1 || code(trim) != expected || out_of_range !== flagged) begin
+                    fail($sformatf("%s, offset %.3f LSB: result not held, trim %0d and out_of_range %b at clock %0d",
+                        label, offset, code(trim), out_of_range, clock));
                     break;
                 end
             end
@@ -184,7 +192,18 @@ module logic_tb;
         foreach (ends[k])
             offsets.push_back(ends[k]);
         foreach (offsets[k])
-            search(offsets[k], 0.0, right_code(offsets[k]), "sweep");
+            search(offsets[k], 0.0, right_code(offsets[k]), at_end(right_code(offsets[k])), "sweep");
+    endtask
+
+    // RANGE ENDS
+    // Offsets past each end, on the end code, one code inside it, and mid-range. The search never
+    // tries a code past an end, so an offset that needs exactly the end code raises the flag too.
+    task automatic range_ends();
+        real offsets [12] = '{100.0, 33.0, 32.501, 32.0, 31.499, 4.0, -7.3, -30.499, -31.0, -31.501, -32.5, -100.0};
+        int  codes [12]   = '{-32, -32, -32, -32, -31, -4, 7, 30, 31, 31, 31, 31};
+        bit  flags [12]   = '{1'b1, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b1};
+        foreach (offsets[k])
+            search(offsets[k], 0.0, codes[k], flags[k], "range end");
     endtask
 
     // LATE ANSWERS
@@ -192,13 +211,16 @@ module logic_tb;
     // after it must not, so the register then takes the opposite of every answer.
     task automatic late_answers();
         real offsets [4] = '{-5.3, 12.45, 0.2, -20.55};
+        int  taken, missed;
         foreach (offsets[k]) begin
-            search(offsets[k], PERIOD / 2 - 1.0, right_code(offsets[k]), "answer 1 ns before the edge");
-            search(offsets[k], PERIOD / 2 - 0.1, right_code(offsets[k]), "answer 0.1 ns before the edge");
-            if (inverted_search(offsets[k]) == right_code(offsets[k]))
+            taken = right_code(offsets[k]);
+            missed = inverted_search(offsets[k]);
+            search(offsets[k], PERIOD / 2 - 1.0, taken, at_end(taken), "answer 1 ns before the edge");
+            search(offsets[k], PERIOD / 2 - 0.1, taken, at_end(taken), "answer 0.1 ns before the edge");
+            if (missed == taken)
                 fail($sformatf("late answer case at offset %.3f LSB cannot tell a taken answer", offsets[k]));
-            search(offsets[k], PERIOD / 2 + 0.1, inverted_search(offsets[k]), "answer 0.1 ns after the edge");
-            search(offsets[k], PERIOD / 2 + 1.0, inverted_search(offsets[k]), "answer 1 ns after the edge");
+            search(offsets[k], PERIOD / 2 + 0.1, missed, at_end(missed), "answer 0.1 ns after the edge");
+            search(offsets[k], PERIOD / 2 + 1.0, missed, at_end(missed), "answer 1 ns after the edge");
         end
     endtask
 
@@ -362,6 +384,7 @@ module logic_tb;
         start_up(-7.3);
         pass_and_frame();
         sweep();
+        range_ends();
         late_answers();
         $display("plan_departures = %0d", departures);
         $display("failures = %0d", failures);

@@ -11,11 +11,12 @@ module reset_tb;
     logic       comp, model_comp;
     bit         comp_known = 1'b0;
     logic [5:0] trim, row_addr;
-    logic       cal, rstmode, row_sel, row_rst, row_all, sample, done, bias_bypass;
-    logic [19:0] outputs;
+    logic       cal, rstmode, row_sel, row_rst, row_all, sample, done, out_of_range, bias_bypass;
+    logic [20:0] outputs;
 
     assign comp = comp_known ? model_comp : 1'bx;
-    assign outputs = {trim, cal, rstmode, row_sel, row_rst, row_all, row_addr, sample, done, bias_bypass};
+    assign outputs = {trim, cal, rstmode, row_sel, row_rst, row_all, row_addr, sample, done, out_of_range,
+                      bias_bypass};
 
     column_ctrl dut (.*);
     column_model #(.PERIOD(PERIOD)) column (.clk, .trim, .comp(model_comp));
@@ -70,6 +71,7 @@ module reset_tb;
         force dut.mode_neg = 'x;
         force dut.cal = 'x;
         force dut.done = 'x;
+        force dut.out_of_range = 'x;
         force dut.row_sel = 'x;
         force dut.row_all = 'x;
         force dut.row_addr = 'x;
@@ -85,6 +87,7 @@ module reset_tb;
         release dut.mode_neg;
         release dut.cal;
         release dut.done;
+        release dut.out_of_range;
         release dut.row_sel;
         release dut.row_all;
         release dut.row_addr;

@@ -25,12 +25,12 @@ C {lab_pin.sym} 430 0 0 0 {name=l6 lab=RSTMODE_B}
 C {lab_pin.sym} 470 -30 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 470 0 0 1 {name=l8 lab=VDD}
 T {A to VDD in reset} 520 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1350 0 0 0 {name=MK L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1350 0 0 0 {name=MK L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1370 -30 0 1 {name=l13 lab=COL}
 C {lab_pin.sym} 1330 0 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 1370 30 0 1 {name=l15 lab=NK}
 C {lab_pin.sym} 1370 0 0 1 {name=l16 lab=VSS}
-T {I_col, 1 uA, uncascoded, 0.25 V on RK} 1420 -60 0 0 0.2 0.2 {}
+T {I_col, 1 uA, uncascoded, 0.15 V on RK} 1420 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 300 0 0 {name=MB L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 470 270 0 1 {name=l21 lab=PB}
 C {lab_pin.sym} 430 300 0 0 {name=l22 lab=VBT}
@@ -101,11 +101,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CA model=cap_mim_m3_1 W=9 L=9
 C {lab_pin.sym} 0 1170 0 1 {name=l65 lab=A}
 C {lab_pin.sym} 0 1230 0 1 {name=l66 lab=VSS}
 T {dominant pole at A, 65 deg at a bright read at ff_hot} 70 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 450 1200 0 0 {name=RK L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 450 1200 0 0 {name=RK L=112 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 450 1230 0 1 {name=l67 lab=NK}
 C {lab_pin.sym} 450 1170 0 1 {name=l68 lab=VSS}
 C {lab_pin.sym} 430 1200 0 0 {name=l69 lab=VSS}
-T {250k, as RNR for 1 uA} 520 1140 0 0 0.2 0.2 {}
+T {as RNR for 1 uA} 520 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1200 0 0 {name=MBY L=0.35 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 1230 0 1 {name=l70 lab=COL}
 C {lab_pin.sym} 880 1200 0 0 {name=l71 lab=RSTMODE_B}

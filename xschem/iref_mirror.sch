@@ -12,60 +12,56 @@ C {opin.sym} -600 -240 0 0 {name=p5 lab=VBN}
 C {opin.sym} -600 -200 0 0 {name=p6 lab=VBNC}
 C {opin.sym} -600 -160 0 0 {name=p7 lab=VBT}
 C {opin.sym} -600 -120 0 0 {name=p8 lab=VCM}
-C {opin.sym} -600 -80 0 0 {name=p9 lab=VREG}
-C {iopin.sym} -600 -40 0 0 {name=p10 lab=VDD}
-C {iopin.sym} -600 0 0 0 {name=p11 lab=VSS}
+C {opin.sym} -600 -80 0 0 {name=p12 lab=VCG}
+C {opin.sym} -600 -40 0 0 {name=p13 lab=VCLP}
+C {opin.sym} -600 0 0 0 {name=p9 lab=VREG}
+C {iopin.sym} -600 40 0 0 {name=p10 lab=VDD}
+C {iopin.sym} -600 80 0 0 {name=p11 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPR L=1.5 W=2.25 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=NR}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {5 units of 0.5/1.5, as MPIN} 70 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 0 0 0 {name=MPRC L=0.5 W=2.5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 0 0 0 {name=MPRC L=0.5 W=5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 470 30 0 1 {name=l5 lab=VBP}
 C {lab_pin.sym} 430 0 0 0 {name=l6 lab=VBPC_R}
 C {lab_pin.sym} 470 -30 0 1 {name=l7 lab=NR}
 C {lab_pin.sym} 470 0 0 1 {name=l8 lab=VDD}
-T {cascode, low Vov} 520 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 0 0 0 {name=RPC L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {cascode, 10 units for a low Vov} 520 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 0 0 0 {name=RPC L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -30 0 1 {name=l9 lab=VBP}
 C {lab_pin.sym} 900 30 0 1 {name=l10 lab=VBPC_R}
 C {lab_pin.sym} 880 0 0 0 {name=l11 lab=VSS}
-T {0.2 V, MPR VDS margin} 970 -60 0 0 0.2 0.2 {}
+T {0.25 V, MPR VDS margin} 970 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1350 0 0 0 {name=RIB L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1350 -30 0 1 {name=l12 lab=VBPC_R}
 C {lab_pin.sym} 1350 30 0 1 {name=l13 lab=IBIAS}
 C {lab_pin.sym} 1330 0 0 0 {name=l14 lab=VSS}
 T {keeps pin off VBPC} 1420 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MPN L=1.5 W=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 330 0 1 {name=l15 lab=NPN}
+C {lab_pin.sym} 20 330 0 1 {name=l15 lab=VCG}
 C {lab_pin.sym} -20 300 0 0 {name=l16 lab=VBP}
 C {lab_pin.sym} 20 270 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 20 300 0 1 {name=l18 lab=VDD}
-T {2 units feed the sink line} 70 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 300 0 0 {name=MPNC L=0.5 W=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 470 330 0 1 {name=l19 lab=VBNC_R}
-C {lab_pin.sym} 430 300 0 0 {name=l20 lab=VBPC_R}
-C {lab_pin.sym} 470 270 0 1 {name=l21 lab=NPN}
-C {lab_pin.sym} 470 300 0 1 {name=l22 lab=VDD}
-T {cascode, as MPRC} 520 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 300 0 0 {name=RNC L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {2 units, uncascoded so that VCG clears it at ss_cold} 70 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 300 0 0 {name=RNC L=66 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 270 0 1 {name=l23 lab=VBNC_R}
 C {lab_pin.sym} 900 330 0 1 {name=l24 lab=VBN_R}
 C {lab_pin.sym} 880 300 0 0 {name=l25 lab=VSS}
-T {0.1 V above VBN, cascode headroom at ss} 970 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1350 300 0 0 {name=MNRC L=1 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {0.14 V above VBN, cascode headroom at ss} 970 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1350 300 0 0 {name=MNRC L=1 W=6 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1370 270 0 1 {name=l26 lab=VBN_R}
 C {lab_pin.sym} 1330 300 0 0 {name=l27 lab=VBNC_R}
 C {lab_pin.sym} 1370 330 0 1 {name=l28 lab=NNR}
 C {lab_pin.sym} 1370 300 0 1 {name=l29 lab=VSS}
-T {unit cascode x2} 1420 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MNR L=4 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {unit cascode x6} 1420 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MNR L=2 W=6 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l30 lab=NNR}
 C {lab_pin.sym} -20 600 0 0 {name=l31 lab=VBN_R}
 C {lab_pin.sym} 20 630 0 1 {name=l32 lab=NSR}
 C {lab_pin.sym} 20 600 0 1 {name=l33 lab=VSS}
-T {sink reference, 2 units} 70 540 0 0 0.2 0.2 {}
+T {sink reference, 6 units of 1/2 for a low Vdsat} 70 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 600 0 0 {name=MPV L=1.5 W=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 470 630 0 1 {name=l34 lab=NPV}
 C {lab_pin.sym} 430 600 0 0 {name=l35 lab=VBP}
@@ -78,34 +74,16 @@ C {lab_pin.sym} 880 600 0 0 {name=l39 lab=VBPC_R}
 C {lab_pin.sym} 920 570 0 1 {name=l40 lab=NPV}
 C {lab_pin.sym} 920 600 0 1 {name=l41 lab=VDD}
 T {cascode, as MPRC} 970 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1350 600 0 0 {name=RREG L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1350 600 0 0 {name=RREG L=237 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1350 570 0 1 {name=l42 lab=VREG_R}
 C {lab_pin.sym} 1350 630 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1330 600 0 0 {name=l44 lab=VSS}
-T {2 uA x 250k = 0.5 V} 1420 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MPCM L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 930 0 1 {name=l45 lab=VCM}
-C {lab_pin.sym} -20 900 0 0 {name=l46 lab=VCM}
-C {lab_pin.sym} 20 870 0 1 {name=l47 lab=VDD}
-C {lab_pin.sym} 20 900 0 1 {name=l48 lab=VDD}
-T {as next stage input} 70 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 450 900 0 0 {name=MNCMC L=1 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 470 870 0 1 {name=l49 lab=VCM}
-C {lab_pin.sym} 430 900 0 0 {name=l50 lab=VBNC}
-C {lab_pin.sym} 470 930 0 1 {name=l51 lab=NCM}
-C {lab_pin.sym} 470 900 0 1 {name=l52 lab=VSS}
-T {unit cascode x2} 520 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=MNCM L=4 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 870 0 1 {name=l53 lab=NCM}
-C {lab_pin.sym} 880 900 0 0 {name=l54 lab=VBT}
-C {lab_pin.sym} 920 930 0 1 {name=l55 lab=VSS}
-C {lab_pin.sym} 920 900 0 1 {name=l56 lab=VSS}
-T {2 units, 2 uA, tail line} 970 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1350 900 0 0 {name=RNR L=125 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {VREG, 2 uA across 237 um of poly, 30 mV under 0.6 V for MC headroom} 1420 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1350 900 0 0 {name=RNR L=56 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1350 930 0 1 {name=l57 lab=NSR}
 C {lab_pin.sym} 1350 870 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 1330 900 0 0 {name=l59 lab=VSS}
-T {0.25 V at 2 uA, degenerates every sink} 1420 840 0 0 0.2 0.2 {}
+T {0.15 V at 2 uA, degenerates every sink} 1420 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MPT L=1.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l60 lab=NPT}
 C {lab_pin.sym} -20 1200 0 0 {name=l61 lab=VBP}
@@ -220,3 +198,42 @@ C {lab_pin.sym} -20 2700 0 0 {name=l129 lab=BYPASS}
 C {lab_pin.sym} 20 2670 0 1 {name=l130 lab=VDD}
 C {lab_pin.sym} 20 2700 0 1 {name=l131 lab=VDD}
 T {bypass complement} 70 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 3300 0 0 {name=RCG L=45 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 3330 0 1 {name=l132 lab=VBNC_R}
+C {lab_pin.sym} 0 3270 0 1 {name=l133 lab=VCG}
+C {lab_pin.sym} -20 3300 0 0 {name=l134 lab=VSS}
+T {VCG one cascode Vdsat and margin above VBNC} 70 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3900 0 0 {name=MCMR L=0.5 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 3870 0 1 {name=l135 lab=VDD}
+C {lab_pin.sym} -20 3900 0 0 {name=l136 lab=VCG}
+C {lab_pin.sym} 20 3930 0 1 {name=l137 lab=VCM}
+C {lab_pin.sym} 20 3900 0 1 {name=l138 lab=VSS}
+T {replica of MCG, VCM is S at a dark read of about 40 nA} 70 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4500 0 0 {name=MCLR L=2 W=9.24 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 4530 0 1 {name=l139 lab=VCLP}
+C {lab_pin.sym} -20 4500 0 0 {name=l140 lab=VCLP}
+C {lab_pin.sym} 20 4470 0 1 {name=l141 lab=VCM}
+C {lab_pin.sym} 20 4500 0 1 {name=l142 lab=VCM}
+T {clamp replica, 22 units of MCL, own well on VCM: about 3 nA at S = VCM} 70 4440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 7500 0 0 {name=CVM model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 7470 0 1 {name=l159 lab=VCM}
+C {lab_pin.sym} 0 7530 0 1 {name=l160 lab=VSS}
+T {holds VCM through the comparator resets} 70 7440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 8100 0 0 {name=MPVS L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 8130 0 1 {name=l161 lab=VNV}
+C {lab_pin.sym} -20 8100 0 0 {name=l162 lab=VBP}
+C {lab_pin.sym} 20 8070 0 1 {name=l163 lab=VDD}
+C {lab_pin.sym} 20 8100 0 1 {name=l164 lab=VDD}
+T {replica current, about 70 nA: 1/70 of MPR} 70 8040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 8700 0 0 {name=MNVD L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 8670 0 1 {name=l165 lab=VNV}
+C {lab_pin.sym} -20 8700 0 0 {name=l166 lab=VNV}
+C {lab_pin.sym} 20 8730 0 1 {name=l167 lab=VSS}
+C {lab_pin.sym} 20 8700 0 1 {name=l168 lab=VSS}
+T {weak inversion, so that MNV needs little headroom} 70 8640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 9300 0 0 {name=MNV L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 9270 0 1 {name=l169 lab=VCLP}
+C {lab_pin.sym} -20 9300 0 0 {name=l170 lab=VNV}
+C {lab_pin.sym} 20 9330 0 1 {name=l171 lab=VSS}
+C {lab_pin.sym} 20 9300 0 1 {name=l172 lab=VSS}
+T {replica sink, as MNVD} 70 9240 0 0 0.2 0.2 {}

@@ -16,13 +16,13 @@ C {ipin.sym} 60 360 0 0 {name=p9 lab=VBNC}
 C {ipin.sym} 60 380 0 0 {name=p12 lab=VBT}
 C {iopin.sym} 60 400 0 0 {name=p10 lab=VDD}
 C {iopin.sym} 60 440 0 0 {name=p11 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=MREF L=4 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=MREF L=2 W=3 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 270 0 1 {name=l12 lab=REFC}
 C {lab_pin.sym} 280 300 0 0 {name=l13 lab=VBN}
 C {lab_pin.sym} 320 330 0 1 {name=l14 lab=NRREF}
 C {lab_pin.sym} 320 300 0 1 {name=l15 lab=VSS}
 T {bias unit, 4 x 1 uA, degenerated as the sink line} 370 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 300 0 0 {name=MREFC L=1 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 300 0 0 {name=MREFC L=1 W=3 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 270 0 1 {name=l16 lab=PG}
 C {lab_pin.sym} 700 300 0 0 {name=l17 lab=VBNC}
 C {lab_pin.sym} 740 330 0 1 {name=l18 lab=REFC}
@@ -34,13 +34,13 @@ C {lab_pin.sym} 1120 300 0 0 {name=l21 lab=PG}
 C {lab_pin.sym} 1160 330 0 1 {name=l22 lab=PG}
 C {lab_pin.sym} 1160 300 0 1 {name=l23 lab=VDD}
 T {128 units, LSB = 4 uA/128} 1210 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 300 0 0 {name=MSINK L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 300 0 0 {name=MSINK L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 270 0 1 {name=l24 lab=SINKC}
 C {lab_pin.sym} 1540 300 0 0 {name=l25 lab=VBN}
 C {lab_pin.sym} 1580 330 0 1 {name=l26 lab=NRSINK}
 C {lab_pin.sym} 1580 300 0 1 {name=l27 lab=VSS}
 T {fixed -32 LSB, one unit, degenerated} 1630 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 300 0 0 {name=MSINKC L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 300 0 0 {name=MSINKC L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2000 270 0 1 {name=l28 lab=S}
 C {lab_pin.sym} 1960 300 0 0 {name=l29 lab=VBNC}
 C {lab_pin.sym} 2000 330 0 1 {name=l30 lab=SINKC}
@@ -256,12 +256,12 @@ C {lab_pin.sym} 1960 1700 0 0 {name=l169 lab=D5}
 C {lab_pin.sym} 2000 1730 0 1 {name=l170 lab=VSS}
 C {lab_pin.sym} 2000 1700 0 1 {name=l171 lab=VSS}
 T {bit inverter} 2050 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 1930 0 0 {name=RREF L=62.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 1930 0 0 {name=RREF L=28 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 1900 0 1 {name=l172 lab=NRREF}
 C {lab_pin.sym} 300 1960 0 1 {name=l173 lab=VSS}
 C {lab_pin.sym} 280 1930 0 0 {name=l174 lab=VSS}
 T {62.5k, 0.25 V at 4 uA, as RNR} 370 1870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 1930 0 0 {name=RSINK L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 1930 0 0 {name=RSINK L=112 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 1900 0 1 {name=l175 lab=NRSINK}
 C {lab_pin.sym} 720 1960 0 1 {name=l176 lab=VSS}
 C {lab_pin.sym} 700 1930 0 0 {name=l177 lab=VSS}

@@ -1,6 +1,7 @@
 Model parameters: the comparator's threshold and the DAC's steps, referred to the current at S
 
 .include ../../spice/readout.spice
+.include ../fixtures/next_stage.spice
 
 * SUPPLY AND BIAS
 vdd VDD 0 {vdd}
@@ -22,7 +23,10 @@ vck CK 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 vcal CAL 0 {(1 - stepping) * vdd}
 
 * NEXT STAGE
-vhold IOUT_HOLD 0 {vdd - 0.8}
-vmeas IOUT_HOLD IOUT 0
+vmeas IOUT_LOAD IOUT 0
+xnext IOUT_LOAD VDD 0 next_stage
 
-xreadout IBIAS BYPASS COL IOUT CK CAL RSTMODE D5 D4 D3 D2 D1 D0 DOUT VDD 0 readout
+xreadout IBIAS BYPASS COL IOUT CLAMP CK CAL RSTMODE D5 D4 D3 D2 D1 D0 DOUT VDD 0 readout
+
+* CLAMP RETURN
+vclamp CLAMP 0 0
