@@ -43,8 +43,9 @@ xph3 PD3 0 photocurrent iph=4.1n ton=5850n toff=1
 xph_others PD_OTHERS 0 photocurrent iph=0 rows=60
 
 * NEXT STAGE
-* A row that pushes current cannot flow into the diode. It goes to the clamp on S instead, so the
-* signed output is the diode's current less the clamp's.
+* Iout is the current that the column takes from the diode. A row that pushes current cannot flow
+* into the diode and goes to the clamp on S, so the post counts a dark read with S well above
+* VCM as clipped, never as a small offset.
 vmeas IOUT_LOAD IOUT 0
 xnext IOUT_LOAD VDD 0 next_stage
 
@@ -58,7 +59,7 @@ set wr_singlescale
 set wr_vecnames
 save i(vmeas) i(vclamp) v(xcol.xreadout.S) v(xcol.xreadout.VCM) v(CLK) v(RST_N) v(DONE) v(SAMPLE) v(PD3) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
 tran 2n 7650n uic
-let iout = i(vmeas) - i(vclamp)
+let iout = i(vmeas)
 let clamp = i(vclamp)
 let lift = v(xcol.xreadout.S) - v(xcol.xreadout.VCM)
 meas tran bit5 find v(D5) at=5000n

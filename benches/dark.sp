@@ -55,8 +55,8 @@ vsel2 sel_in2 0 0
 vrst2 rst_in2 0 0
 
 * NEXT STAGE
-* A row that pushes current cannot flow into the diode. It goes to the clamp on S instead, so the
-* signed output is the diode's current less the clamp's.
+* Iout is the current that the column takes from the diode. A row that pushes current reaches it
+* as nothing, so every read here is kept positive.
 vmeas IOUT_LOAD IOUT 0
 xnext IOUT_LOAD VNEXT 0 next_stage
 
@@ -69,7 +69,7 @@ set num_threads=1
 save i(vmeas) i(vclamp) v(PD0)
 * Steps of up to 10 ns, since the column idles for most of the run.
 tran 1n 33750n 0 10n
-let iout = i(vmeas) - i(vclamp)
+let iout = i(vmeas)
 meas tran iout_after_reset find iout at=1700n
 meas tran iout_after_frame find iout at=33700n
 meas tran pd_after_reset find v(PD0) at=2200n

@@ -32,8 +32,9 @@ rrst_n rst_src RST_N 200
 xbuf_ck CLK 0 0 VDIG VDIG CK sky130_fd_sc_hd__buf_2
 
 * NEXT STAGE
-* A row that pushes current cannot flow into the diode. It goes to the clamp on S instead, so the
-* signed output is the diode's current less the clamp's.
+* Iout is the current that the column takes from the diode. A row that pushes current cannot flow
+* into the diode and goes to the clamp on S, so the post counts a dark read with S well above
+* VCM as clipped, never as a small offset.
 vmeas IOUT_LOAD IOUT 0
 xnext IOUT_LOAD VDD 0 next_stage
 
@@ -52,7 +53,7 @@ set wr_singlescale
 set wr_vecnames
 save i(vmeas) i(vclamp) v(xcol.xreadout.S) v(xcol.xreadout.VCM) v(SAMPLE)
 tran 2n 57600n uic
-let iout = i(vmeas) - i(vclamp)
+let iout = i(vmeas)
 let clamp = i(vclamp)
 let lift = v(xcol.xreadout.S) - v(xcol.xreadout.VCM)
 let sample = v(SAMPLE)

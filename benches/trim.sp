@@ -41,8 +41,8 @@ vrst1 rst_in1 0 0
 vrst2 rst_in2 0 0
 
 * NEXT STAGE
-* A row that pushes current cannot flow into the diode. It goes to the clamp on S instead, so the
-* signed output is the diode's current less the clamp's.
+* Iout is the current that the column takes from the diode. A row that pushes current reaches it
+* as nothing, so every read here is kept positive.
 vmeas IOUT_LOAD IOUT 0
 xnext IOUT_LOAD VNEXT 0 next_stage
 
@@ -54,7 +54,7 @@ vclamp CLAMP 0 0
 set num_threads=1
 save i(vmeas) i(vclamp)
 tran 1n 2100n
-let iout = i(vmeas) - i(vclamp)
+let iout = i(vmeas)
 meas tran iout_dark_low find iout at=950n
 meas tran iout_low find iout at=1190n
 meas tran iout_bright find iout at=1590n

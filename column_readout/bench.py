@@ -63,10 +63,10 @@ def clipped(lifts, kinds):
 
 
 def clamp_at_dark(reads, clamps, kinds):
-    """Most clamp current at a dark read whose signed output is positive; kinds, one a read.
+    """Most clamp current at a positive dark read; kinds, one a read.
 
-    The signed output is the diode's current less the clamp's, so at a positive dark level the
-    clamp's current is the whole difference between the method and the bare diode.
+    At a positive dark level the clamp's current is part of what the diode carries, a pedestal
+    that the calibration sees as well.
     """
     if len(clamps) != len(reads) or len(kinds) != len(reads):
         raise measure.MeasureError(f"{len(clamps)} clamp samples and {len(kinds)} kinds for {len(reads)} reads")

@@ -1,11 +1,11 @@
 """Least saturation margin of the headroom bench, by device and state.
 
 The deck prints ngspice's show table (vds, vdsat, id) after "STATE name" for each operating point.
-The magnitude of vds is taken, since a finger that extraction draws with drain and source swapped
-reports a negative one.
 Device names there are cut at 20 characters and, in an extracted cell, renumbered, so every device
 is looked up in the netlist that the run simulated (cells.spice) for its terminals, and an extracted
-device is named after the schematic device with the same model, gate and channel nets.
+device is named after the schematic device with the same model, gate and channel nets. The
+magnitude of vds is taken, since a finger that extraction draws with drain and source swapped
+reports a negative one.
 
 Outside the rule:
 - switches, whose gate is a control line, work in triode by design;

@@ -185,11 +185,10 @@ def code_sources(codes):
 def readout_control(codes, i_pixel, window, rate):
     """The stepping run, whose slots give the map from pixel current to S and the DAC's steps, then a
     slow ramp of the pixel current through the comparator's threshold from below the zero of S."""
-    lines = ["set num_threads=1", "save i(vmeas) i(vclamp) i(vpixel)", f"tran 1n {len(codes) * SLOT * 1e9:.0f}n",
-             "let signed = i(vmeas) - i(vclamp)",
-             "set wr_singlescale", "set wr_vecnames", "wrdata readout_steps.dat signed i(vpixel)"]
+    lines = ["set num_threads=1", "save i(vmeas) i(vpixel)", f"tran 1n {len(codes) * SLOT * 1e9:.0f}n",
+             "set wr_singlescale", "set wr_vecnames", "wrdata readout_steps.dat i(vmeas) i(vpixel)"]
     for index in range(len(codes)):
-        lines.append(f"meas tran point{index} find signed at={(index + 0.9) * SLOT * 1e9:.0f}n")
+        lines.append(f"meas tran point{index} find i(vmeas) at={(index + 0.9) * SLOT * 1e9:.0f}n")
     lines += [
         "let slope = (point1 - point0) / 200e-9",
         f"let ramp_start = {i_pixel:.9g} - point0 / slope - {window:.9g}",

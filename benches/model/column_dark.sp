@@ -35,8 +35,8 @@ vrst1 rst_in1 0 0
 vrst2 rst_in2 0 0
 
 * NEXT STAGE
-* A row that pushes current cannot flow into the diode. It goes to the clamp on S instead, so the
-* signed output is the diode's current less the clamp's.
+* Iout is the current that the column takes from the diode. A row that pushes current reaches it
+* as nothing, so every read here is kept positive.
 vmeas IOUT_LOAD IOUT 0
 xnext IOUT_LOAD VNEXT 0 next_stage
 
@@ -48,7 +48,7 @@ vclamp CLAMP 0 0
 set num_threads=1
 save i(vmeas) i(vclamp) v(PD0) v(xcol.COL)
 tran 1n 2100n
-let iout = i(vmeas) - i(vclamp)
+let iout = i(vmeas)
 meas tran pd_reset find v(PD0) at=445n
 meas tran pd_held find v(PD0) at=950n
 meas tran col_read find v(xcol.COL) at=950n
