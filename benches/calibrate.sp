@@ -33,14 +33,29 @@ rrst_n rst_src RST_N 200
 xbuf_ck CLK 0 0 VDIG VDIG CK sky130_fd_sc_hd__buf_2
 
 * PHOTODIODES
-* Rows 0 to 2 stay dark. Row 3 is exposed from the end of its reset so that it has swung about
-* 250 mV when it is read. The other 60 rows are reset with the rest and never read, so they are
-* one off-pixel load.
+* Rows 0 to 2 stay dark, and row 3 is exposed from the end of its reset. The other 60 rows are
+* reset with the rest and never read, so they are one off-pixel load.
 xph0 PD0 0 photocurrent iph=0
 xph1 PD1 0 photocurrent iph=0
 xph2 PD2 0 photocurrent iph=0
-xph3 PD3 0 photocurrent iph=4.1n ton=5850n toff=1
+xph3 PD3 0 photocurrent iph=0
 xph_others PD_OTHERS 0 photocurrent iph=0 rows=60
+
+* STROBE
+* The gate's capacitance moves with process and temperature, so a fixed photocurrent swings it
+* by 220 mV at the slow corners and 283 mV at ff_hot. The strobe therefore runs until row 3's
+* gate has fallen strobe_drop below its level at 5850 ns, as in the settle bench.
+.param istrobe=6n
+.param strobe_drop=0.25
+vstrobe STROBE_ON 0 pwl(0 0 5850n 0 5851n 1)
+bstrobe PD3 0 i={istrobe} * v(STROBE_ON) * min(max((v(PD3) - v(PD3_HELD) + {strobe_drop}) / 1m, 0), 1)
+
+* gate level held from 5850 ns
+ehold PD3_TRACK 0 PD3 0 1
+shold PD3_TRACK PD3_HELD FREEZE 0 hold_switch
+vfreeze FREEZE 0 pwl(0 1 5850n 1 5851n 0)
+chold PD3_HELD 0 1p
+.model hold_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
 * NEXT STAGE
 * Iout is the current that the column takes from the diode. A row that pushes current cannot flow

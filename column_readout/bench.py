@@ -53,13 +53,17 @@ def row_reads(folder, name, column="iout"):
 
 
 # A dark read is clipped when S stands this far above VCM, the replica of S at a dark read of about
-# 40 nA: MCG then carries under about 3 nA, and a row that pushes current reads as the diode's tail.
+# 50 nA: MCG then carries under about 3 nA, and a row that pushes current reads as the diode's tail.
+# S can still be swinging at the sample, so a read under CLIPPED_CURRENT is clipped as well: the
+# next stage takes nothing from a row that pushes current.
 CLIPPED_LIFT = 0.1
+CLIPPED_CURRENT = 1e-9
 
 
-def clipped(lifts, kinds):
-    """Indices of the dark reads whose S stands more than CLIPPED_LIFT above VCM; kinds, one a read."""
-    return {index for index, (lift, kind) in enumerate(zip(lifts, kinds)) if kind == "d" and lift > CLIPPED_LIFT}
+def clipped(reads, lifts, kinds):
+    """Indices of the clipped dark reads; kinds, one a read."""
+    return {index for index, (value, lift, kind) in enumerate(zip(reads, lifts, kinds))
+            if kind == "d" and (lift > CLIPPED_LIFT or value < CLIPPED_CURRENT)}
 
 
 def clamp_at_dark(reads, clamps, kinds):
@@ -166,7 +170,7 @@ def run(arguments):
     if len(lifts) != len(reads):
         raise measure.MeasureError(f"{len(lifts)} samples of S for {len(reads)} reads")
     frame = len(reads) - len(following)
-    cut = clipped(lifts, read_kinds(len(reads), kinds, following))
+    cut = clipped(reads, lifts, read_kinds(len(reads), kinds, following))
     groups = classify(reads, "d", kinds, following, cut)
     figures = {"clipped_reads": len(cut)}
     clamps = row_reads(arguments.folder, arguments.bench, "clamp")

@@ -4,28 +4,43 @@ Column readout datasheet
 The IP is one column of a 64-row machine-vision imager on SKY130 at 1.8 V, with its readout. Each
 pixel's transconductor (MT) is reset as a diode that carries the column's reference current, so
 its threshold cancels, and on read the column sinks the drop of that current as a microamp
-current (Iout) from the next stage, a current-domain compression stage. A 6-bit trim DAC at the
-summing node, set at start-up by a successive-approximation search on a dark pixel, removes the
-column's own offset. The column needs a 5 uA bias current and a 10 MHz clock, and its logic,
-``column_ctrl``, sequences the calibration, a reset pass and the rows.
+current (Iout) from the next stage, a current-domain compression stage. A common-gate device
+(MCG) between the summing node S and IOUT takes the next stage's voltage swing, so Iout does not
+depend on where the next stage's input sits. A 6-bit trim DAC at S, set at start-up by a
+successive-approximation search on a dark pixel, removes the column's own offset. The column
+needs a 5 uA bias current and a 10 MHz clock, and its logic, ``column_ctrl``, sequences the
+calibration, a reset pass and the rows.
 
 .. code-block:: text
 
-    IBIAS ─► iref_mirror ─ VBP VBPC VBN VBNC VCM VREG ───────────────────────────┐
-                                                                                  │
-     VDD ── MP_in ══ gate line ══ MP_out ── VDD               subtractor          │
-             │  reset: gate to VBP                │                             │
-             │  read:  gate to X (mirror diode)   S ── trim_dac (D5..D0)        │
-             X                                    │ ── I_sub and centring sink  │
-             │                                    ├── CAL ── comparator ─► DOUT │
-      conveyor: MC, amplifier holds COL at VREG   └── /CAL ── IOUT ─► next stage│
-             │  RSTMODE: regulation off, MC on                                 │
-            COL ── I_col keep-alive sink                                        │
-             │                                                                  │
+    IBIAS ─► iref_mirror ─ VBP VBPC VBN VBNC VCG VCLP VCM VREG ─────────────────────────────┐
+                                                                                            │
+     VDD ── MP_in ══ gate line GP ══ MP_out ── VDD          subtractor                      │
+             │  reset: GP to VBP                 │                                          │
+             │  read:  GP to X (mirror diode)    S ── trim_dac (D5..D0)                     │
+             X                                   │ ── I_sub sink                            │
+             │                                   │ ── MCL clamp (gate VCLP) ─► CLAMP        │
+      conveyor: MC, amplifier holds COL at VREG  ├── CAL ── comparator (VCM) ─► DOUT        │
+             │  RSTMODE: regulation off, MC on   └── MCG (gate VCG) ─► IOUT ─► next stage   │
+            COL ── I_col keep-alive sink                                                    │
+             │                                                                              │
       64 x pixel: COL ─MS(SEL)─ MT(gate PD) ─ VSS,  PD ─MR(RST)─ COL,  PD junction
 
 On read, Iout = sqrt(2K'(W/L)Iref)·dV - (K'W/2L)·dV^2, where dV is the photodiode's discharge of
 MT's gate since its reset. Full scale is a 250 mV swing.
+
+MCG is an nfet_01v8_lvt of 24/0.5 um. Its gate bias VCG comes from the bias cell, one resistor
+drop above the NMOS cascode bias VBNC, where MPN feeds it without a cascode. While CAL is high the
+gate of MCG is grounded, so the next stage adds nothing to the comparator's input CIN. The
+comparator's reference VCM is a replica of S at a dark read (MCMR, a scaled copy of MCG biased at
+about 70 nA), so the search decides with S where a dark read puts it. S sits low under MCG at a
+full-scale read, and the sinks on S are therefore 1/2 um units with only 0.15 V across their
+resistors.
+
+A row that pushes current into S turns MCG off. The clamp MCL (a PMOS of 0.42/2 um in its own
+well on S, its gate at VCLP from a replica in the bias cell) then takes that current to the CLAMP
+pin and keeps S from running up to the mirror's edge. Such a row reaches the next stage as no
+current and reads black.
 
 Pins
 ----
@@ -49,13 +64,17 @@ The analog column (``column`` in ``spice/column.spice``):
      - shorts the bias filters while high (``bias_bypass``)
    * - IOUT
      - output
-     - Iout, sunk from the next stage's input near VDD - 0.8 V
+     - Iout, sunk from the next stage's diode input
+   * - CLAMP
+     - output
+     - return of the clamp on S, which takes the current of a row that pushes current. Tied to
+       VSS in use, and read beside IOUT by the benches.
    * - CK
      - input
      - 10 MHz clock of the comparator
    * - CAL
      - input
-     - steers S to the comparator during calibration
+     - steers S to the comparator and grounds the gate of MCG during calibration
    * - RSTMODE
      - input
      - reset mode of the readout
@@ -140,6 +159,15 @@ Operating conditions
      - 10
      -
      - MHz
+   * - IOUT, below VDD
+     - 0.20
+     -
+     - 0.93
+     - V
+
+IOUT follows the next stage's diode from its voltage at 10 nA to its voltage at the full-scale
+current. The headroom bench finds that range at each corner, and the limits above are its ends at
+ff_hot and ss_cold.
 
 A row takes five clocks. SEL rises at t0, Iout is valid from t0 + 100 ns, when ``sample`` rises,
 RST and RSTMODE rise at t0 + 150 ns, RST falls slowly from t0 + 350 ns and RSTMODE at t0 + 400
@@ -149,6 +177,12 @@ reset before the first frame.
 
 Electrical characteristics
 --------------------------
+
+The figures come from the CI run of commit 9c5c05c unless the source names a record. The corners
+are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 70 C) and ff_hot (ff,
+1.98 V, 70 C), with the passives high at ss and low at ff. The typical figure is the one at tt.
+The benches load IOUT with the next stage's diode and read that diode's current, except the
+headroom bench, which holds IOUT at each end of the diode's range.
 
 .. list-table::
    :header-rows: 1
@@ -162,60 +196,95 @@ Electrical characteristics
      - source
    * - full-scale Iout
      - 250 mV swing
-     - 4.47
-     - 5.15
-     - 5.15
+     - 4.34
+     - 4.99
+     - 5.02
      - uA
      - extracted, transfer
+   * - full-scale read after calibration
+     - column with its logic, the row swung 220 mV at the slow corners in this run
+     - 4.21
+     - 4.95
+     - 5.05
+     - uA
+     - extracted, calibrate
    * - full-scale Iout, IBIAS 10% low
      - 250 mV swing, ss_hot
-     - 4.28
-     - 
-     - 
+     - 4.15
+     -
+     -
      - uA
-     - extracted, record
+     - extracted, transfer (record)
+   * - full-scale read after calibration, IBIAS 10% low
+     - ss_hot, the row swung 220 mV in this run
+     - 3.90
+     -
+     -
+     - uA
+     - extracted, calibrate (record)
    * - Iout at mid-swing
      - 125 mV swing, calibrated code
-     - 2.82
+     - 2.76
+     - 3.11
      - 3.19
-     - 3.23
      - uA
      - extracted, model bench
    * - model error at mid-swing
      - magnitude
-     - 
-     - 0.32
-     - 1.98
+     -
+     - 0.57
+     - 2.51
      - %
      - model against extracted
    * - transconductance at dark
      - sqrt(2K'(W/L)Iref)
-     - 26.4
-     - 30.5
-     - 31.1
+     - 26.2
+     - 30.0
+     - 30.7
      - uS
      - model
    * - settling to 0.5%
      - dark to full-scale row
-     - 54.9
-     - 54.9
-     - 64.8
+     - 59.6
+     - 59.6
+     - 82.2
      - ns
      - extracted, settle
    * - settling to 0.5%
-     - dim row (0.5 uA) after dark rows
-     - 57.2
-     - 73.8
-     - 110.3
+     - full-scale to dark row
+     - 24.6
+     - 70.9
+     - 70.9
+     - ns
+     - extracted, settle
+   * - settling to 0.5%
+     - dim row after dark rows at -100 nA
+     - 95.8
+     - 143.2
+     - 144.1
      - ns
      - extracted, dim
    * - output excursion
      - beyond 0 to full scale, any instant
-     - 0.58
-     - 2.20
-     - 3.97
+     - 0.31
+     - 0.33
+     - 0.78
      - uA
      - extracted, settle
+   * - Iout shift
+     - IOUT across the next stage's range, dark and full-scale reads
+     - 0.38
+     - 0.38
+     - 0.54
+     - nA
+     - extracted, headroom
+   * - headroom margin
+     - least VDS - Vdsat in reset, dark and full-scale reads, IOUT at both ends of its range
+     - -186.3
+     - -8.3
+     - 51.8
+     - mV
+     - extracted, headroom
    * - calibration
      - clocks from reset release to done
      - 18
@@ -225,85 +294,120 @@ Electrical characteristics
      - extracted, calibrate
    * - offset before trim
      - dark row at code 0
-     - -351.9
-     - -1.8
-     - 18.8
+     - -422.5
+     - -50.7
+     - 133.9
      - nA
      - extracted, trim
    * - trim step
-     - 
-     - 32.9
-     - 33.5
-     - 33.5
+     -
+     - 36.3
+     - 36.9
+     - 37.7
      - nA
-     - extracted, model bench
+     - extracted, trim
    * - trim range
      - smaller end from code 0
-     - 1013
-     - 1034
-     - 
+     - 1129
+     - 1149
+     -
      - nA
      - extracted, trim
    * - dark offset after calibration
      - magnitude, worst of 10 samples
-     - 
-     - 76.1
-     - 78.7
+     -
+     - 48.1
+     - 73.5
      - nA
      - extracted, calibrate
    * - dark row after calibration
      - mean and 3 sigma of 10 samples
-     - -88.2
-     - 
-     - 134.5
+     - -26.2
+     -
+     - 93.6
      - nA
      - extracted, calibrate
    * - dark row in a frame
-     - worst of 64 rows, 3 samples, tt
-     - 
-     - 49.3
-     - 
+     - worst dark row of a 64-row frame, 3 samples, tt
+     - 61.4
+     -
+     - 74.9
      - nA
      - extracted, frame
+   * - tail of a full-scale row
+     - mean dark row after a full-scale row less the next frame's, 3 samples, tt
+     - 1.0
+     -
+     - 5.2
+     - nA
+     - extracted, frame
+   * - clipped dark reads
+     - S more than 100 mV above VCM, 40 calibrate and 3 frame runs
+     -
+     - 0
+     - 0
+     - reads
+     - extracted, calibrate and frame
+   * - clamp current at a dark read
+     - positive dark read, 10 samples a corner
+     - 0.10
+     -
+     - 4.08
+     - nA
+     - extracted, calibrate
    * - column FPN after calibration
      - sigma
-     - 0.33
-     - 0.33
-     - 0.59
+     - 0.31
+     - 0.39
+     - 0.44
      - % of full scale
      - model
    * - pixel spread of the dark error
      - sigma, 32 pixels of one run
-     - 7.2
-     - 7.2
-     - 24.0
+     - 7.4
+     - 7.4
+     - 17.7
      - nA
      - extracted pixel, model bench
    * - readout noise at the gate
      - dark, 1 kHz to 20 MHz
-     - 287
-     - 298
-     - 368
+     - 369
+     - 370
+     - 487
      - uV rms
      - extracted, .noise estimate
    * - readout noise at the gate
      - full scale, 1 kHz to 20 MHz
-     - 550
-     - 605
-     - 655
+     - 608
+     - 677
+     - 749
+     - uV rms
+     - extracted, .noise estimate
+   * - reset-state noise at the gate
+     - in reset, 1 kHz to 20 MHz
+     - 228
+     - 228
+     - 307
+     - uV rms
+     - extracted, .noise estimate
+   * - total noise at the gate
+     - root sum of squares of the reset-state and the worse read figure
+     - 663
+     - 714
+     - 785
      - uV rms
      - extracted, .noise estimate
    * - reset noise at the gate
      - kT/C of the photodiode node
      - 344
-     - 379
+     - 378
      - 431
      - uV rms
      - model
    * - photodiode node capacitance
      - at the held reset level
      - 25.5
-     - 28.9
+     - 29.0
      - 32.5
      - fF
      - extracted pixel, model bench
@@ -315,67 +419,103 @@ Electrical characteristics
      - fA
      - extracted pixel, model bench
    * - dark signal of one frame
-     - dark row read 32 us after its reset
-     - 8.2
-     - 11.6
-     - 207.9
+     - dark charge of 32 us at the corner's temperature
+     - 0.13
+     - 2.0
+     - 178
      - nA
-     - extracted, dark (record)
-   * - scene-change error
-     - 16 rows saturated, then dark
-     - 27.8
-     - 61.5
-     - 61.5
-     - nA
-     - extracted, scene (record)
+     - model
    * - regulation loop phase margin
      - dark and full-scale column currents
-     - 65.5
-     - 68.4
-     - 73.1
+     - 71.0
+     - 72.6
+     - 76.1
+     - deg
+     - extracted, loop
+   * - reset loop phase margin
+     - MT diode-connected through MS, COL and MR
+     - 62.7
+     - 88.3
+     - 89.8
      - deg
      - extracted, loop
    * - column power
      - row readout, tt
-     - 
-     - 74.2
-     - 
+     -
+     - 71.5
+     -
      - uW
      - extracted, power
 
-Dark signal and offset are given apart. The dark offset is what the calibration leaves of the
-column's offset, read right after a row's reset. The dark signal is what the photodiode node's own
-leakage adds over a frame, mostly the kit junction's reverse current at 70 C, and it is the same in
-every column, so the calibration can't see it. A dark row read one frame after its reset carries
-both. At tt the photodiode node of the dark bench rises by 0.54 mV over the frame rather than
-falling (a run of the dark bench at tt on 2026-12-25, deck unchanged since f917acc), so the 11.6 nA
-there is not junction current, which by the model (62 fA) gives about 2.4 nA. The model's dark
-signal against temperature is in the README's model records.
+Dark level
+----------
+
+The dark offset is what the calibration leaves of the column's offset, read right after a row's
+reset. Because VCM stands for S at a dark read, the search ends with a positive pedestal. Every
+dark read of the CI run was positive, the least 4.1 nA (calibrate bench, ss_cold), and the dark
+rows of the frame average 54 to 66 nA. A dark level below zero reads black, so the benches
+count a dark read with S more than 100 mV above VCM as clipped, a failure rather than a small
+offset. At a positive dark read the clamp still carries a little current, which the next stage
+sees as part of the pedestal.
+
+In a frame the worst dark row is the one read after a full-scale row, because the next stage's
+diode is still discharging when it is sampled. The tail row of the table gives how much such a
+row reads above a dark row that follows a dark one.
+
+The dark signal is what the photodiode node's own leakage adds over a frame, mostly the kit
+junction's reverse current at 70 C. It is the same in every column, so the calibration cannot see
+it, and a dark row read one frame after its reset carries both. The table gives the model's
+figure, from the node's dark current and capacitance at the corner, and ``make model-records``
+prints the model's dark signal against temperature.
+
+The error of a scene that changes between frames (review finding R6) has no run on the present
+output stage. On the earlier transmission-gate output it was 27.8 to 61.5 nA for 16 saturated
+rows, within the plan's 5 nA a row (``make scene-change`` at commit f917acc, in
+``doc/records.rst``).
+
+Noise
+-----
+
+Every noise figure is an estimate from ``.noise``, since ngspice has no periodic noise analysis.
+The read figures are taken at the read operating point with IOUT loaded by the next stage's diode.
+The diode's own noise belongs to the next stage and is taken out of them (374 to 492 uV at the
+gate, printed as ``next_stage_uv``).
+
+The reset-state figure (``vn_reset_uv``) is the noise at the open gate in reset over the same
+1 kHz to 20 MHz band. It holds the kT/C of the reset and the noise of the reset current source.
+The reset loop crosses unity gain at 17 to 22 MHz and its noise reaches far past 20 MHz, while RST
+freezes the whole band onto the gate, so the in-band figure understates the noise that the reset
+leaves. The total noise is the root sum of squares of the reset-state figure and the worse of the
+two read figures (``vn_total_uv``, review finding E11). The model's kT/C of the photodiode node
+counts the whole band, and with it in place of the reset-state figure the sum is 698 to 864 uV.
 
 Plots
 -----
 
-The plots are made by ``doc/plot_datasheet.py`` from the spec folder of the CI run named below.
+The plots are made by ``doc/plot_datasheet.py`` from the spec folder of the CI run of commit
+9c5c05c.
 
 .. figure:: plots/transfer.png
 
-   Iout against the gate swing, transistors (transfer bench at the code that the model finds) and
-   model, at the four corners.
+   Iout against the gate swing, transistors (the model bench's transfer run at the code that the
+   model finds) and model, at the four corners.
 
 .. figure:: plots/settling.png
 
-   Iout of a full-scale row read after a dark row, at tt.
+   Iout of a full-scale row read after a dark row, at tt. The step near 150 ns comes with the
+   rise of RSTMODE.
 
 .. figure:: plots/noise.png
 
    Noise at the pixel gate at the read operating point, dark and full scale, at tt. It is an
-   estimate from ``.noise``, since ngspice has no periodic noise analysis.
+   estimate from ``.noise``. The spectra include the next stage's diode, which the table's
+   figures leave out.
 
 .. figure:: plots/dark_offset.png
 
    Dark row after calibration in each of the calibrate bench's ten mismatch samples at each corner.
 
-The drawn cells:
+The drawn cells, plotted by ``make plots`` from their layout scripts:
 
 .. figure:: plots/pixel_layout.png
 
@@ -383,15 +523,15 @@ The drawn cells:
 
 .. figure:: plots/conveyor_layout.png
 
-   Conveyor.
+   Conveyor, 20.4 um x 31.19 um.
 
 .. figure:: plots/iref_mirror_layout.png
 
-   Reference mirror and bias lines.
+   Reference mirror and bias lines, 95.05 um x 78.54 um.
 
 .. figure:: plots/subtractor_layout.png
 
-   Subtractor.
+   Subtractor, 28.53 um x 19.51 um, with MCG and the clamp.
 
 Logic
 -----
@@ -428,28 +568,30 @@ so an offset that needs exactly -32 or +31 raises the flag as well.
 Limits not met
 --------------
 
-These rows of our own, taken from the design review, are not met at every corner. They stand
-in ``signoff/pending`` with their attempts.
+These rows of our own, taken from the design review, and one target of the plan are not met at
+every corner. They stand in ``signoff/pending`` with their attempts.
 
-- Dim row settling, 100 ns: 110.3 ns at ss_cold and 100.4 ns at ss_hot.
-- Output excursion, 1 uA: 2.20 uA at tt and 3.97 uA at ff_hot, a spike under 1 ns when RSTMODE
-  rises after a bright row.
-- Dark row spread, 3 sigma within 100 nA: 111.1 nA at tt, 134.5 nA at ss_cold and 103.6 nA at
-  ss_hot.
-- The stretch settling target, 50 ns, is missed at every corner (54.9 to 64.8 ns).
+- Dim row after dark rows, 100 ns: 143.2 ns at tt, 144.1 ns at ss_cold and 144.1 ns at ss_hot.
+  Each reset phase lifts S into the clamp, 0.26 to 0.37 V above its dark level, and the dim row
+  has to bring it back.
+- Headroom margin, 50 mV: -8.3 mV at tt, 20.5 mV at ss_hot and -186.3 mV at ff_hot. Every miss is
+  the read diode's cascode MPINC at a full-scale read, where the read current is about a fifth of
+  the reset current.
+- Full scale with IBIAS 10% low at ss_hot, 4.3 uA asked: not met. The transfer bench gives
+  4.15 uA at a 250 mV swing, and the calibrate bench's full-scale read 3.90 uA with its row swung
+  220 mV. The calibrate bench now sizes that row to 250 mV (design notes).
+- The stretch settling target, 50 ns, is missed at every corner (59.6 to 82.2 ns).
 
 Runs
 ----
 
-- Transistor and model figures: the CI run of commit 406a440 (``.ci/run`` on a clean clone with
-  an empty HOME, 2026-12-26, 33 minutes on 8 cores, every configuration SIGNOFF PASS or OPEN). Its
-  nominal figures repeat those of the CI run of commit 78f2eb1 within their resolution, and its
-  mismatch samples are a new draw. The model's parameters other than the comparator and step
-  sigmas are the same as those of ``make model-records JOBS=4`` at commit 86758d9.
-- Records: IBIAS 10% low (``signoff sim ... transfer --at ibias=4.5u`` at ss_hot), the dark bench
-  and ``make scene-change``, all at commit f917acc, whose circuit and benches give the same
-  figures as 78f2eb1 wherever both run them (the README gives their tables).
-- The plots: ``doc/plot_datasheet.py`` on the spec folder of the CI run of commit 406a440.
-
-Every noise figure is an estimate from ``.noise`` at the read operating point, since ngspice has
-no periodic noise analysis; reset noise is the model's kT/C and is not in the readout noise.
+- Transistor and model figures: the CI run of commit 9c5c05c (``.ci/run`` on a clean clone beside
+  ``../shared`` with an empty HOME, 2026-12-26, 50 minutes on 8 cores and 223 minutes of CPU). The
+  four drawn cells' configurations ended SIGNOFF PASS. The column ended SIGNOFF FAIL and
+  ``.ci/run`` exited 1, because ``signoff/pending`` at that commit still listed three rows that the
+  run met (``output_excursion``, ``dark_spread`` and ``clipped_dark_reads``). The two rows that it
+  missed, ``dim_after_dark`` and ``headroom_margin``, were open.
+- Record of full scale with IBIAS 10% low: ``signoff sim signoff/column.toml transfer calibrate
+  --corner ss_hot --samples 0 --at ibias=4.5u`` at commit 9c5c05c.
+- The plots: ``make datasheet-plots`` on the spec folder of the CI run of commit 9c5c05c. The
+  layout plots are those of commit 05e20df, whose layout scripts commit 9c5c05c keeps.

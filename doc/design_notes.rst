@@ -10,8 +10,7 @@ Photodiode junction with no capacitance
 - Failure: a photodiode given ``area=25e-12`` had no capacitance and no leakage.
 - Cause: the kit's ``sky130_fd_pr__diode_pw2nd_05v5`` takes its area in square micrometres and its
   perimeter in micrometres, as its MOS devices take W and L.
-- Fix: ``area=25 perim=20`` for the 5 um x 5 um junction, which gives 25.8 fF at 0.7 V reverse
-  (pixel block run at tt, hand deck).
+- Fix: ``area=25 perim=20`` for the 5 um x 5 um junction.
 
 Reset injection larger than the review's estimate
 -------------------------------------------------
@@ -45,28 +44,25 @@ Calibration decided on a drifting DAC
   bits were decided on a transient. Probes on the DAC and comparator currents in sample 10 showed
   the DAC sourcing 0.9 uA into S at code 0 where it settles near zero.
 - Fix: the DAC's reference is now four bias units (4 uA) into a 128-unit diode, at the same ratio,
-  and a start-up pull-down discharges its gate line while the line sits near VDD. Its output
-  settles within 5 nA in 0.43 to 0.54 us from the supply ramp over the three corners (hand decks
-  with a stand-in bias and tight tolerances). The benches hold the logic in reset for 0.9 us after
+  and a start-up pull-down discharges its gate line while the line sits near VDD. The benches hold the logic in reset for 0.9 us after
   the supply is up, as a power-on reset would, so the search never starts on a moving bias.
 
 Trim DAC and comparator over their budget lines
 -----------------------------------------------
 
 - Failure: the offset budget gives the DAC's DNL at the found code and the comparator's offset
-  15 nA each at 3 sigma. The DAC's code -1 to 0 step has a 3 sigma of 18 nA (20 mismatch seeds),
-  and the comparator's threshold 17.5 nA about a mean of 16.5 nA (10 seeds). The systematic
-  threshold moves from +19.5 nA at tt to +25.5 nA at ss_cold and +10.5 nA at ff_hot, where
-  15.6 nA was intended (hand decks at each corner).
+  15 nA each at 3 sigma. Mismatch runs of the DAC and the comparator alone put the DAC's code -1
+  to 0 step and the comparator's threshold over those lines, and the threshold's systematic part
+  moved with the corner.
 - Cause: the DAC's mismatch follows the units' overdrive more than their area, so wider units were
   worse and longer ones slow the start-up. The comparator's spread was not split between its
   input pair and its half-LSB sink.
-- Status: the two terms were not measured apart again after the redesign (the hand decks of the
-  figures above are not kept). The systematic part of the threshold was re-centred (note on the
-  comparator threshold below), and the spread of both is judged together with the pixel spread by
-  the ``dark_spread`` row, ten samples at every corner. The budget is re-split accordingly:
-  quantisation 17 nA, comparator and DAC together 35 nA (3 sigma, the root sum of 18 and 17.5 nA
-  with their systematic parts centred), pixel spread 40 nA, drift 5 nA, a worst sum of 97 nA. The
+- Status: the two terms were not measured apart again after the redesign, and the single-block
+  decks that showed them are not part of the project. The systematic part of the threshold was
+  re-centred (note on the comparator threshold below), and the spread of both is judged together
+  with the pixel spread by the ``dark_spread`` row, ten samples at every corner. The budget is
+  re-split accordingly: quantisation 17 nA, comparator and DAC together 35 nA (3 sigma, their
+  systematic parts centred), pixel spread 40 nA, drift 5 nA, a worst sum of 97 nA. The
   reason is that the search sees the comparator and the DAC only through the code it ends on, so
   their sum is what reaches the dark offset.
 - Later measure: the model bench now measures both apart on the redesigned readout, with the
@@ -86,14 +82,14 @@ Readout noise at full scale
   reference diode (1.9 mV), I_col (1.25 mV) and the VREG source (1.0 mV). The signal path is wider
   than 20 MHz already, so more bandwidth does not help. With every source ideal and using all the
   headroom, the thermal floor of the 13 uA that crosses S is still about 0.9 mV.
-- Attempts (hand decks copied from the sign-off run at tt, full scale only):
+- Attempts, none kept, each of which still left the full-scale figure far above 1000 uV:
 
-  1. MIM decoupling of VBN (10 pF), VBP (5 pF) and VREG (1.8 pF): 3305 uV, but VBN then takes
-     about 3.7 us to come up from its 2 uA, which calibration cannot wait for.
-  2. A wider conveyor amplifier pair (0.5 to 4 um) on top of the caps: 3235 uV. Without the
-     VREG cap the faster loop passes more VREG noise into COL and the total rises to 4115 uV.
-  3. Decoupling sized for start-up (VBN 0.8 pF, VBP 1.8 pF, VREG 0.24 pF): 3564 uV, with VBN
-     settling in 1.09 us instead of 387 ns.
+  1. MIM decoupling of VBN (10 pF), VBP (5 pF) and VREG (1.8 pF). VBN then comes up from its
+     2 uA far too slowly for calibration to wait for it.
+  2. A wider conveyor amplifier pair (0.5 to 4 um) on top of the caps. Without the VREG cap the
+     faster loop passes more VREG noise into COL, and the total rises.
+  3. Decoupling sized for start-up (VBN 0.8 pF, VBP 1.8 pF, VREG 0.24 pF), which still slows the
+     settling of VBN.
 
 - Status: closed by the revised plan's scheme (reset overdrive near 0.35 V, degenerated sinks,
   RC-filtered bias lines with a bypass, I_col 1 uA, a wider conveyor pair). The budget by term is
@@ -142,11 +138,10 @@ Dim row after dark rows too slow at the slow corners
   2026-12-24).
 - Cause: the next stage's input is a diode, and at a few hundred nA its gm is about I/(n Vt),
   8 to 15 uS, against an estimated 100 fF on IOUT and S: a time constant of 7 to 12 ns, of which
-  0.5% takes 5.3, after IOUT has slewed from where the dark row left it. With nothing pushed the same row takes 76, 95,
-  117 and 64 ns (hand copies of the runs with the push set to zero); the push lowers the current
-  further and leaves IOUT higher at select, which adds 12 to 29 ns. The 2 uA RSTMODE sink on IOUT
-  pulls IOUT down during each reset and makes the row slower still: without it, 92 ns at tt and
-  42 ns at ff_hot (hand copies).
+  0.5% takes 5.3, after IOUT has slewed from where the dark row left it. The push lowers the
+  current further and leaves IOUT higher at select, so the row is slower than with nothing
+  pushed. The 2 uA RSTMODE sink on IOUT pulls IOUT down during each reset and makes the row
+  slower still.
 - Fix: the RSTMODE sink on IOUT is gone, and MP_out holds its last read through the reset, so
   IOUT stays where the dark rows left it. The dim row now settles in 84.6 ns at ss_hot
   (``signoff sim`` of the dim bench, 2026-12-24); the other corners are in the README.
@@ -177,12 +172,10 @@ KLU stalls after calibration at ff_hot
 
 - Failure: the calibrate bench did not finish within 20 minutes at ff_hot, where it had taken
   about 4 minutes at tt.
-- Cause: runs of the same deck cut off at 4.70, 4.85 and 5.0 us took 1.5, 4.4 and more than
-  5 minutes. From the first reset of the reset pass (4.75 us) on, ngspice took steps of about
-  40 ps with every node still. The moving values were a few microvolts on TO_J, TO_J_B and the
-  nodes inside the join gate, which the KLU solver turned into a chatter that held the step
-  down. The same deck with ngspice's default solver kept 2 ns steps through the reset and reached
-  4.85 us in 2.5 minutes (hand copies of the sign-off run, 2026-12-24).
+- Cause: from the first reset of the reset pass on, ngspice took very short steps while every
+  node sat still. The only moving values were tiny ones on TO_J, TO_J_B and the nodes inside the
+  join gate, which the KLU solver turned into a chatter that held the step down. ngspice's default
+  solver does not chatter there and keeps its long steps through the reset.
 - Fix: the calibrate bench uses the default solver. The frame bench kept KLU for a while, since
   CI runs it at tt only and the default solver takes about an hour there, but it uses the default
   solver too since KLU stopped in frame samples at ss_hot and at tt (frame samples stopped on
@@ -284,10 +277,8 @@ Output excursion on the drawn cells
 -----------------------------------
 
 - Failure: with the four drawn cells in the column, the settle bench prints 2.99 uA of excursion
-  at tt and 4.41 uA at ff_hot (0.70 and 0.83 uA at the slow corners), against 1 uA
-  (``signoff sim`` of the settle bench, 2026-12-24, at an earlier session's commit that did not
-  land; the CI run of commit f917acc gives the same four figures). On the schematic it was
-  0.19 uA at ss_hot.
+  at tt and 4.41 uA at ff_hot (0.70 and 0.83 uA at the slow corners), against 1 uA (CI run of
+  commit f917acc). On the schematic it was 0.19 uA at ss_hot.
 - Cause: a spike of under 1 ns when RSTMODE rises after the bright row. Its charge is about 2 fC,
   which 1 fF of coupling from a full-swing edge into S gives, and the next stage's node turns it
   into current. The drawn subtractor and conveyor add that much coupling from the switch controls
@@ -295,13 +286,15 @@ Output excursion on the drawn cells
 - Attempts: the first cut made before it broke and put 69 uA into the next stage; the split gate
   line with break-before-make switches, MP_out held through the reset and a row kept selected
   brought it to 0.19 uA on the schematic; the drawn cells brought it back to 2.99 to 4.41 uA.
-- Status: listed in ``signoff/pending`` with these figures.
+- Status: met since the subtractor was redrawn with a VSS strip between S and X (review finding
+  E3): 0.33, 0.78, 0.58 and 0.31 uA at tt, ss_cold, ss_hot and ff_hot in the CI run of commit
+  9c5c05c.
 
 Dim row bench at the untrimmed code
 -----------------------------------
 
-- Failure: ``dim_after_dark`` gives 109.5 ns at ss_cold against 100 ns (73.8 ns at tt, 99.1 ns at
-  ss_hot, 56.6 ns at ff_hot, the same run as above).
+- Failure: on the drawn cells, with the DAC held at code 0, ``dim_after_dark`` missed its 100 ns
+  at ss_cold.
 - Cause, first guess: the dim bench held the DAC at code 0. At the slow corners the untrimmed
   offset is -266 and -352 nA, so the 0.5 uA dim row read 0.15 uA or less alone and the dark rows
   pulled the output instead of pushing 100 nA into it.
@@ -332,21 +325,19 @@ Dark spread over its row at ss_cold and ff_hot
 - Cause: the corners' systematic offsets after the threshold centring (+41 nA at ss_cold,
   -15 nA at ff_hot) add to a 3 sigma of 70 to 90 nA. The centring is a fixed current, so it
   cannot follow the corner-dependent gap between VCM and the read level.
-- Status: listed in ``signoff/pending``. The fix at its cause is a VCM that tracks the next
-  stage's level; the pixel's share of the spread has not been measured apart.
-- Third attempt (2026-12-25, on a branch of an earlier session's work, not kept): during
-  calibration the comparator's VCM was taken from IOUT itself through a transmission gate at the
-  subtractor's IOUT pin, and parked on the bias cell's diode replica otherwise, so that the search
-  decides with S at the level that a dark read sees. Without mismatch the dark row read -1.9, 5.1,
-  14.5 and 64.5 nA at tt, ss_cold, ss_hot and ff_hot (34.5, 41, 14.5 and -14.6 nA with the
-  replica), so the corners spread further, by 66 nA: the replica's gap had been cancelling part of
-  a corner drift of the comparator's own threshold at ff_hot. With ten samples (``signoff sim`` of
-  the calibrate bench at ss_cold and ff_hot, runs in a work folder outside the project) the dark
-  row spans -110.1 to 95.2 nA at ss_cold (mean -7.4 nA, sigma 34.2 nA) and -26.5 to 118.9 nA at
-  ff_hot (mean 46.2 nA, sigma 24.2 nA). Missed at both corners, so the change was not kept.
-- Analysis: the sigma of 24 to 34 nA, not the mean, sets the row. The DAC step is about 33 nA,
-  so the quantisation alone gives 9.7 nA of sigma, and a zero mean at every corner would still
-  need the other terms (pixel, comparator, DAC DNL) under 31 nA of sigma together. The three
+- Status: met with the common-gate output, whose VCM is a replica of S at a dark read: the mean
+  and 3 sigma span 18.7 to 60.2, -26.2 to 73.3, -17.5 to 93.6 and 16.5 to 90.9 nA at tt,
+  ss_cold, ss_hot and ff_hot (CI run of commit 9c5c05c). The pixel's share of the spread has not
+  been measured apart.
+- Third attempt, not kept: during calibration the comparator's VCM was taken from IOUT itself
+  through a transmission gate at the subtractor's IOUT pin, and parked on the bias cell's diode
+  replica otherwise, so that the search decides with S at the level that a dark read sees.
+  Without mismatch the corners spread further than with the replica, because the replica's gap
+  had been cancelling part of a corner drift of the comparator's own threshold at ff_hot. With
+  mismatch the row was still missed at ss_cold and ff_hot, so the change was dropped.
+- Analysis: the sigma, not the mean, sets the row. The DAC step is about 33 nA, so the
+  quantisation alone gives 9.7 nA of sigma, and a zero mean at every corner would still need the
+  other terms (pixel, comparator, DAC DNL) under 31 nA of sigma together. The three
   attempts moved the mean and left the sigma where it was. Cutting it needs the pixel's parts
   measured apart and a finer trim step, which is a redesign of the DAC and the search, and the
   row stands missed with its best figure (CI run of commit f917acc) in ``signoff/pending``.
@@ -368,17 +359,11 @@ Scene-change row clipped at ss_hot
 Frame samples stopped on KLU
 ----------------------------
 
-- Failure: in the frame-mismatch run of 2026-12-25 (``signoff sim`` of the frame bench at ss_hot
-  with ten samples, at an earlier session's commit that did not land), samples 3, 5, 9 and 10
-  stopped with ngspice's "timestep too small": sample 9 at 3.40 us on the bias cell's node NSR,
-  sample 10 at 6.80 us and sample 5 at 7.10 us on BYPASS, and sample 3 at 13.95 us on VBP.
-  Samples 1, 2, 4 and 7 ended normally; samples 6 and 8 were still running after 98 and 71
-  minutes when the run was stopped. Sample 3 had finished at an earlier commit of that session.
-  A copy of the deck without KLU ran samples 1 to 5 to the end and read the same worst dark
-  rows within 0.4 nA where both ended. In that session's CI run on KLU the frame's tt sample 1
-  stopped the same way, at 4.05 us on VBPC.
+- Failure: on ngspice's KLU solver, several frame-mismatch samples at ss_hot stopped with
+  "timestep too small", on the bias cell's node NSR, on BYPASS or on VBP, and a frame sample at
+  tt stopped the same way on VBPC.
 - Cause: not found. The nodes named are bias lines and the bias bypass control, which should
-  sit still at those times, as in the KLU stall at ff_hot.
+  sit still once the bias is up, as in the KLU stall at ff_hot.
 - Fix: the frame bench runs on ngspice's default solver at every corner, CI's tt runs and
   ``make frame-mismatch`` alike. In the CI run of commit f917acc its three tt runs ended
   normally in 37 to 39 minutes each, side by side. The twenty samples of ``make frame-mismatch``
@@ -402,8 +387,8 @@ Pixel spread taken between runs
 -------------------------------
 
 - Failure: the model bench's first pixel deck ran one pixel a run with ten seeds and gave a
-  pixel-to-pixel sigma of 106 to 118 nA at tt, while the column's rows 0 and 1 differed by 1 to
-  16 nA in four mismatch samples of one column deck (hand runs, 2026-12-25).
+  pixel-to-pixel sigma of 106 to 118 nA at tt, while the column's rows differ by far less within
+  one mismatch run.
 - Cause: the kit's models draw part of their mismatch once a run, so every device of a run moves
   alike. Two pixels in one run at the same seeds differed by 1 to 15 nA while both moved by up to
   170 nA from seed to seed. Calibration removes that common part with the column's offset.
@@ -423,8 +408,7 @@ Photodiode drained by gmin in the model bench
   tt is then 62 fA, almost all of it the kit junction's reverse current.
 - Failure and fix, same deck: at ss_hot the capacitance then read 42.9 fF, because the junction's
   reverse current at 70 C (about 5 pA) through the 1 Tohm hold resistor pulled the node away
-  from its held level. The hold resistor is 1 Gohm, which moves it a few mV only, and the node
-  reads 32.5 fF at ss_hot (hand runs, 2026-12-25).
+  from its held level. The hold resistor is 1 Gohm, which moves it a few mV only.
 
 Start-up reset longer than the plan
 -----------------------------------
@@ -460,9 +444,9 @@ Comparator ramp too narrow at ff_hot
   it, left the comparator's decision at 0 throughout.
 - Cause: the threshold is taken against the current at S with IOUT held at VDD - 0.8 V, while the
   comparator sees S near VCM, and that difference moves with the corner. At tt the threshold sat
-  74 nA above the zero, and at ff_hot seed 3 it sat 36 nA below (a hand run of that seed on the
-  CI run's netlists). An earlier ramp of 100 clocks had passed at ff_hot, and it was cut to 60
-  clocks to save time without a run at every corner.
+  74 nA above the zero, and at ff_hot seed 3's threshold sat on the other side of the zero. An
+  earlier ramp of 100 clocks had passed at ff_hot, and it was cut to 60 clocks to save time
+  without a run at every corner.
 - Fix: the ramp spans 200 nA below to 120 nA above the zero at 4 nA a clock (commit 86758d9), and
   ``make model-records`` then ended at all four corners.
 
@@ -530,9 +514,7 @@ CI over its aim
 - Fix tried, and not kept: the calibrate and frame decks set ``xtrtol=7``. The CI run of that
   change (commit c2175ae, clean clone beside ``../shared``, empty HOME, 2026-12-25) took 47
   minutes and failed: 17 of the 22 calibrate runs at ss_cold and ss_hot stopped with d_cosim's
-  "time reversal ... in Icarus Shim VPI". Hand copies of the decks of the CI run of commit
-  40e0e91 had cut the calibrate and frame runs by a third at tt and ff_hot, with dark rows moved
-  by up to 1.6 nA.
+  "time reversal ... in Icarus Shim VPI".
 - Fixes tried, and not kept: the comparator's clock gated by the logic, and the logic's row lines
   without their buffers (the two notes above).
 - Fix: fewer equations, with the same corners, samples, rows and accuracy settings.
@@ -713,3 +695,152 @@ CI over its aim
   cores, of which ``signoff run`` took 1998 s. The column ended SIGNOFF OPEN with only its pending
   rows failing, and the four cells SIGNOFF PASS. Signoff takes its runs in the order of the rows,
   so the frame's three runs, the longest, start after the 44 calibrate runs and end last.
+
+Output against the next stage's diode
+-------------------------------------
+
+- Failure: the calibrate, frame, dark and trim benches held IOUT with an ideal source at
+  VDD - 0.8 V, where the next stage's diode sits only at about 1.3 uA. At a dark read the diode
+  sits 0.2 to 0.54 V below VDD, and MP_out with its cascode needs 0.55 to 0.66 V above S, so S
+  could not follow IOUT at any corner. Several devices on S sat at the edge of saturation, and
+  the dark row moved with the next stage's voltage.
+- Fix: a common-gate NMOS, MCG (24/0.5 um, lvt), between S and IOUT takes the next stage's swing,
+  and S stays low, moving only by MCG's VGS between a dark and a full-scale read. Its gate, VCG,
+  comes from the bias cell one resistor drop above the NMOS cascode bias, so that S clears the
+  sinks' cascodes at full scale. In calibration MCG's gate is grounded, so the next stage adds nothing
+  to CIN. The sinks on S are 1/2 um units with 0.15 V across their resistors (W2), the VBN
+  reference is scaled with them, and the conveyor's keep-alive sink follows the same line.
+- Fix, benches: every bench that judges a row loads IOUT with the next stage's diode. The
+  headroom bench sets IOUT to each end of the next stage's range with a source, which is what it
+  measures.
+- Result: Iout moves by at most 0.54 nA across the next stage's range at a dark and at a
+  full-scale read (``output_shift``, 0.38 to 0.54 nA, CI run of commit 9c5c05c), and the worst
+  dark row over ten samples is 48.1, 56.8, 59.7 and 73.5 nA at tt, ss_cold, ss_hot and ff_hot
+  with the diode in place (``dark_offset``, same run).
+
+Rows that push current
+----------------------
+
+- Failure: with MCG in place a dark level below zero cannot reach the next stage. MCG turns off,
+  S rises, and the diode reads the tail of its own discharge. A bench that read the diode alone
+  would show a small positive offset where the row pushes current.
+- Fix: a clamp on S (MCL, one PMOS unit of 0.42/2 um in its own well) returns that current through
+  the CLAMP pin, and its gate (VCLP) comes from a replica in the bias cell (MCMR and MCLR), so
+  that S stops below the mirror's edge. The benches read the diode's own current, what the next
+  stage takes, and count a dark read as clipped when S stands more than 100 mV above VCM (MCG
+  then carries under about 3 nA). A clipped read is left out of the offset figures and fails the
+  rows ``clipped_dark_reads`` and ``clipped_frame_reads``. Reading the clamp's current beside the
+  diode's does not serve: S charges slowly when a row pushes a few tens of nA (its node holds
+  about 200 fF), so at the sample the clamp has not yet taken the whole current.
+- Fix, trim and dark benches: the trim bench reads the dark row at code -32, where it is positive
+  whatever the offset, then reads the DAC's steps on a bright row (about 100 mV of swing). The
+  offset at code 0 is the dark read less the -32 step. The dark bench reads at code -32 and
+  takes the dark signal as the difference of its two reads. The model's column deck and its
+  readout deck take the same approach. The DC searches of the headroom and noise benches compare
+  the diode's current less the clamp's with zero, which at an operating point is exact.
+- Result: no dark read was clipped in the CI run of commit 9c5c05c, in the 44 calibrate runs or
+  the three frames. The calibration leaves a pedestal: VCM is S at about 50 nA in MCG, and the
+  comparator's threshold sits half a step above zero, so the dark rows read 4 to 74 nA. The clamp
+  carries 0.1 to 4.1 nA of that at a dark read, printed as ``clamp_at_dark_na``.
+
+Cascode of the read diode at a full-scale read
+----------------------------------------------
+
+- Failure: the headroom bench's least margin is -8.3, 51.8, 20.5 and -186.3 mV at tt, ss_cold,
+  ss_hot and ff_hot against 50 mV (CI run of commit 9c5c05c), and the worst device at tt, ss_hot
+  and ff_hot is MPINC at a full-scale read.
+- Cause: in a read MP_in is a diode through its low-voltage cascode MPINC, and MPINC's gate sits
+  at VBPC, set for the 7 uA of a reset and a dark read. A full-scale read carries about 1.5 uA,
+  so MP_in's VSG and MPINC's VSG both fall, X rises towards VDD and MPINC leaves saturation.
+  Both devices keep their margin only if VSG of MP_in at the full-scale current exceeds MP_in's
+  Vdsat at 7 uA plus MPINC's Vdsat and 100 mV, which needs a threshold magnitude of about 0.4 V. The lvt PMOS
+  has less at ff_hot. MP_in itself stays saturated, and its VDS at full scale differs from
+  MP_out's by the cascode's drop, a gain error of the mirror that the transfer bench includes.
+- Attempts: MPINC and MPOUTC widened from 3.5 to 7 um and the cascode bias's resistor RPC
+  lengthened from 40 to 50 um, both in the design. The lever left is a lower overdrive of the
+  whole PMOS mirror family (MPR, MP_in, MP_out and the bias legs), which adds gate-line
+  capacitance against its 150 fF limit and noise against the mirror's line, or a cascode bias
+  that follows the read current.
+- Status: listed in ``signoff/pending`` with the figures above.
+
+Replica sink without headroom at ss_cold
+----------------------------------------
+
+- Failure: the headroom bench found the clamp replica's sink, four 0.42/8 um devices in series
+  on the VBT line, in triode at ss_cold. VCLP sat about 0.18 V above ground, and a device on
+  VBT needs about as much Vdsat as VBT's own diode.
+- Fix: MCL and MCLR sit in their own wells, tied to their sources, which lifts VCLP by the body
+  effect. The replica current comes from a 0.42/20 um PMOS on VBP into a 1/1 um lvt diode, MNVD,
+  and the sink MNV copies it in weak inversion, where it needs about 0.1 V.
+
+Kit bin of a many-finger device
+-------------------------------
+
+- Failure: MCLR at W = 8.4 um and nf = 20 stopped ngspice with "could not find a valid
+  modelname", while W = 42 um and nf = 100 ran.
+- Cause: the kit picks its model bin by W/nf, and 8.4/20 is a shade over 0.42 in floating point,
+  outside the 0.42 um bin.
+- Fix: MCLR is 22 fingers at W = 9.24 um, whose quotient is exact.
+
+S in the reset phase
+--------------------
+
+- Failure: ``dim_after_dark`` reads 143.2, 144.1, 144.1 and 95.8 ns at tt, ss_cold, ss_hot and
+  ff_hot (CI run of commit 9c5c05c), against 100 ns, and the bench prints that S stood 0.26 to
+  0.37 V above its dark level while the dark rows pushed current (``s_rise_mv``).
+- Cause: MP_out's gate leaves the gate line at each rising RSTMODE and holds the last read, and
+  the switch's charge moves it by a few mV, so MP_out sources about 180 nA more through the reset
+  at ss_cold. Before MCG that current went into the next stage's diode; now it lifts S into the
+  clamp, about 0.3 to 0.4 V above its dark level. The next row must bring S back down, which a
+  dark row does by its sample, but a dim row after dark rows that pushed current starts from
+  there and settles late.
+- Status: ``dim_after_dark`` stays in ``signoff/pending``. The remedies are a held gate with less
+  injection (a compensated switch on GP_OUT) or a stronger path that holds S at VCM through the
+  reset only.
+
+Noise with less degeneration
+----------------------------
+
+- Cost: with 0.15 V across the sinks' resistors instead of about 0.3 V, the sinks' noise current
+  grows, and the noise at full scale is 677, 608, 632 and 749 uV at tt, ss_cold, ss_hot and
+  ff_hot (CI run of commit 9c5c05c), against 605, 550, 579 and 655 uV with the transmission-gate
+  output (CI run of commit 406a440). The figures now take the next stage's diode out of the
+  total; its own share is 374 to 492 uV. The settling row went from 54.9 to 64.8 ns to 59.6 to
+  82.2 ns over the corners, mostly the slower S node that MCG's gate capacitance brings at low
+  current.
+- Reset state: the gate carries 228, 264, 307 and 234 uV in reset over the same band
+  (``vn_reset_uv``), and its root sum with the read figure is 714, 663, 702 and 785 uV
+  (``vn_total_uv``). The reset loop's noise reaches far past 20 MHz and the reset freezes all of
+  it, so the held noise is larger than the in-band figure.
+
+CI time with the common-gate output
+-----------------------------------
+
+- Failure: the CI run of commit 9c5c05c used 223 minutes of CPU against 200, and 50 minutes on
+  8 cores.
+- Cause: the frame's three runs took 1894 s each in that run, side by side, where one frame run
+  took 1289 s alone at commit 406a440, and the 44 calibrate runs grew as well. The new output's
+  devices are few, so the extra time goes into the solver's steps. S swings into the clamp at
+  every reset phase, which is the likely reason, but it has not been measured apart.
+- Status: listed in ``signoff/pending``.
+
+Margins of extracted devices
+----------------------------
+
+- Hazard: ngspice's ``show`` cuts device names at 20 characters, and an extracted cell's devices
+  are renumbered. The headroom bench therefore places the cells at the top level under short
+  names, and ``column_readout.headroom`` looks each device up in the simulated netlist and names
+  it after the schematic device with the same model, gate and channel nets. A finger that
+  extraction draws with drain and source swapped reports a negative VDS, so its magnitude is
+  taken.
+
+Calibrate bench's full-scale row short of 250 mV
+------------------------------------------------
+
+- Failure: the calibrate bench exposed row 3 with a fixed 4.1 nA, which swung its gate 220 mV at
+  the slow corners and 283 mV at ff_hot, so ``function_corners`` judged the slow corners on less
+  than full scale. At ss, 70 C, 1.62 V with low passives the read was 3.97 uA (``make crossings``
+  at commit 9c5c05c).
+- Fix: the strobe is sized in the run as in the settle bench. It runs until the gate has fallen
+  250 mV below its level at the end of the reset, and the bench prints the swing
+  (``fs_swing_mv``).

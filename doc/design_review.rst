@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was built. Each finding is listed with 
 breaks the plan, its severity, the fix and the run or test that covers it. R1 to R11 came from the
 review of the plan, and C1 to C3 from a second reading of the plan and the specification, checked
 against the first-cut transistors. D1 to D7 came from the review of the first cut after its
-sign-off run, and V1 to V5 from the review of the revised plan. E9 comes from the review of the
-drawn column, whose other findings are not covered yet.
+sign-off run, and V1 to V5 from the review of the revised plan. E1 to E15 came from the review of
+the drawn column, and W1 to W5 from the review of the output plan that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ drawn column, whose other findings are not covered yet.
      - medium
      - I_rst near 6.6 uA (the bias mirror's reference is 10% narrower).
      - ``transfer`` bench at every corner, and one recorded run at ss_hot with IBIAS 4.5 uA
-       (4.28 uA with the drawn cells, README, records outside CI)
+       (4.15 uA on the common-gate output, ``doc/records.rst``, and ``signoff/pending``)
    * - D6
      - The trim DAC's DNL and the comparator's offset were over their 15 nA lines.
      - medium
@@ -199,10 +199,141 @@ drawn column, whose other findings are not covered yet.
      - medium
      - A pfet_01v8_lvt bypass MBY from X to COL in reset.
      - ``transfer`` bench's ``reset_error_mv`` at ss_cold, ``make crossings``
+   * - E1
+     - The calibrate, frame, dark and trim benches held IOUT with an ideal source at VDD - 0.8 V,
+       where the next stage's diode sits only at about 1.3 uA. S had 0.2 to 0.7 uS of output
+       conductance there, so with the diode in place the dark row at ss_cold moved by 46 nA at
+       the same trim code.
+     - high
+     - A common-gate NMOS (MCG) between S and IOUT takes the next stage's swing. Every bench
+       that judges a row loads IOUT with the next stage's diode and reads the diode's current.
+       The trim bench and the model's decks read the DAC's steps on a bright row, where every
+       code leaves a positive output.
+     - project rows ``output_shift`` (headroom bench) and ``clipped_dark_reads``; ``calibrate``,
+       ``frame``, ``dark``, ``noise`` and ``trim`` benches
+   * - E2
+     - At ss, 0 C and 1.62 V, MSUB, the DAC sink, the VBN reference and MPN sat at the edge of
+       saturation and MPNC was in triode.
+     - high
+     - Sinks of 1/2 um units with 0.15 V across their resistors and a cascode bias 0.14 V over
+       VBN, MPN without a cascode (it feeds VCG), wider cascodes in the mirror and the bias
+       reference, VREG 30 mV lower. The cascode of the read diode (MPINC) still misses at a
+       full-scale read, where the read current is a fifth of the reset current.
+     - headroom bench, project row ``headroom_margin`` (pending where missed)
+   * - E3
+     - S ran beside X in the drawn subtractor for about 31 um (2.70 fF).
+     - high
+     - MPOUTC (drain S) and MPINC (drain X) sit at opposite ends of the cascode row, with a VSS
+       tap strip between S and X.
+     - ``output_excursion``; the extracted S-X coupling
+   * - E4
+     - The subtractor's switch-column taps carried no metal.
+     - high
+     - Every tap is strapped to its rail.
+     - Magic DRC with the latch-up rules in the subtractor's configuration
+   * - E5
+     - The conveyor's dummies stood on their own diffusion, so the outer fingers of the matched
+       pairs saw a different diffusion length from the inner ones.
+     - medium
+     - One diffusion per matched row with dummy gates at its ends, strapped so that LVS drops
+       them.
+     - the conveyor's layout script and LVS
+   * - E6
+     - The subtractor mirror was ABBAABBAABBAAB with its centroids 0.26 um apart and gate
+       contacts at both ends of every finger.
+     - medium
+     - Two rows with an exact common centroid, equal current direction and one gate contact per
+       finger.
+     - the subtractor's layout script; the planted matching fault is not built yet (E13)
+   * - E7
+     - VREG ran beside RSTMODE_B in the conveyor, and the filtered VREG beside the unfiltered
+       VBN_R in the bias cell.
+     - medium
+     - A supply track between each bias line and any switching or unfiltered line, in both
+       cells.
+     - extracted couplings; ``noise`` and ``settle`` on the extracted cells
+   * - E8
+     - The settle bench's fixed strobe swung the gate 205 to 261 mV over the corners.
+     - medium
+     - The strobe runs until the gate has fallen a set drop below its held level, so the swing is
+       250 +- 5 mV at every corner, and the bench prints it. The calibrate bench's full-scale row
+       is sized the same way.
+     - ``settle`` and ``calibrate`` benches (``fs_swing_mv``)
    * - E9
-     - At the slow corners IOUT alternates by about 0.5 uA at every time point for about 48 ns
-       after each rising RSTMODE, trapezoidal ringing that ``output_excursion`` reads.
+     - At the slow corners IOUT alternated by about 0.5 uA at every time point for about 48 ns
+       after each rising RSTMODE, trapezoidal ringing that ``output_excursion`` read.
      - medium
      - The settle bench integrates with Gear. The other benches read at a clock edge or from
        the next row select on, after the ringing has died.
      - ``settle`` bench (row ``output_excursion``)
+   * - E10
+     - The loop bench replaced the pixel column by an ideal source and 200 fF, and the reset loop
+       had no stability run.
+     - medium
+     - The loop bench runs on the pixel column with row 0's current set by its own gate, and
+       takes the reset loop's return ratio from the impedances at PD and COL.
+     - ``loop`` bench, project row ``reset_loop_stability``
+   * - E11
+     - The reset-state noise frozen onto the gate was in no figure.
+     - low
+     - The noise bench prints the gate's noise in reset and its root sum with the read noise.
+     - ``noise`` bench (``vn_reset_uv``, ``vn_total_uv``), datasheet
+   * - E12
+     - An offset beyond the trim range ended at an end code with ``done`` and no other sign.
+     - low
+     - ``out_of_range`` rises with ``done`` when the search ends at -32 or +31 with its last
+       decision pointing outward. The found code stays on ``trim``.
+     - ``logic`` bench (range-end cases)
+   * - E13
+     - Both layout faults are connectivity slips that LVS catches.
+     - low
+     - A planted matching fault caught by a check, not built yet.
+     - listed in ``signoff/pending``
+   * - E14
+     - The README and notes cited runs that cannot be repeated from the project.
+     - medium
+     - Every figure names a run of a committed state, and the records outside CI are in
+       ``doc/records.rst``.
+     - reading
+   * - E15
+     - The conveyor and subtractor cannot sit at the 10 um pixel pitch.
+     - medium
+     - The pitch-matched strip belongs to the 16-column tile.
+     - the tile's layout, not built yet
+   * - W1
+     - At a dark read the room above S is the next stage's VSG at 10 nA, too little for MP_out
+       and its cascode at any corner.
+     - high
+     - MCG between S and IOUT, its gate at VCG from the bias cell, one cascode Vdsat and margin
+       above VBNC.
+     - headroom bench at every corner and crossing
+   * - W2
+     - Under MCG at ss_cold full scale, S sits at 0.6 V or less, too low for the sinks with 0.3 V
+       on their resistors.
+     - high
+     - 0.15 V across the sinks' resistors, with wider sinks. The noise row stays met.
+     - headroom and ``noise`` benches
+   * - W3
+     - A row that pushes current turns MCG off and S runs up toward 1.1 V.
+     - high
+     - A clamp (MCL) on S, a PMOS biased from a replica in the bias cell, which takes a few nA
+       at a positive dark read (0.1 to 4.1 nA over the CI samples). It holds S below the
+       mirror's edge, but through a reset phase S still rises about 0.3 to 0.4 V above its dark
+       level, and the dim row after negative dark rows is slower than before.
+     - ``dim`` bench (``s_rise_mv``), project row ``dim_after_dark`` (pending)
+   * - W4
+     - No budget line for the shift of S between calibration and a read, nor for the tail of a
+       full-scale row.
+     - high
+     - VCM comes from a replica of S at a dark read (MCMR). The frame prints its worst dark row
+       after a full-scale row and the tail against the next frame's dark rows.
+     - headroom bench (``output_shift``), ``frame`` bench (``dark_after_full_na``,
+       ``tail_after_full_na``)
+   * - W5
+     - A pedestal at IOUT must exceed the worst negative read, and a one-case check says little.
+     - medium
+     - A negative level reaches the next stage as nothing, so the benches read the diode's own
+       current and count a dark read with S more than 100 mV above VCM as clipped, a failure of
+       its own row. The method is the bare diode, so it agrees with it exactly. The clamp's
+       current at a positive dark read is printed.
+     - project rows ``clipped_dark_reads`` and ``clipped_frame_reads``, ``clamp_at_dark_na``

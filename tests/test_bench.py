@@ -48,12 +48,12 @@ def test_calibrate_prints_the_worst_dark_read(tmp_path, capsys):
     assert "dark_row_na = 70" in printed
 
 
-@pytest.mark.parametrize("reads", [(-90e-9, 50e-9, 20e-9, 4.4e-6), (50e-9, 20e-9, -90e-9, 4.4e-6)])
-def test_calibrate_keeps_the_sign_of_the_worst_dark_row(tmp_path, capsys, reads):
+@pytest.mark.parametrize("reads", [(90e-9, 50e-9, 20e-9, 4.4e-6), (50e-9, 20e-9, 90e-9, 4.4e-6)])
+def test_calibrate_takes_the_worst_dark_row_in_either_order(tmp_path, capsys, reads):
     write_calibrate(tmp_path, done_after_edges=17, reads=reads)
     assert bench.main(["calibrate", str(tmp_path), "--rows", "d,d,d,f", "--reads", "4"]) == 0
     printed = capsys.readouterr().out
-    assert "dark_row_na = -90\n" in printed
+    assert "dark_row_na = 90\n" in printed
     assert "dark_offset_na = 90\n" in printed
     assert "fs_read_ua = 4.4\n" in printed
 
@@ -91,6 +91,18 @@ def test_calibrate_counts_a_clipped_dark_read_and_leaves_it_out(tmp_path, capsys
     assert f"clipped_reads = {0 if worst == 60 else 1}\n" in printed
     assert f"dark_offset_na = {worst}\n" in printed
     assert "fs_read_ua = 4.4\n" in printed
+
+
+@pytest.mark.parametrize("reads, lifts", [
+    ((0.5e-9, 35e-9, 60e-9, 4.4e-6), (-0.2, 0.04, 0.02, 0.3)),
+    ((60e-9, 35e-9, -2e-9, 4.4e-6), (0.02, 0.04, -0.1, 0.3)),
+])
+def test_calibrate_counts_a_dark_read_under_1_na_as_clipped(tmp_path, capsys, reads, lifts):
+    write_calibrate(tmp_path, done_after_edges=17, reads=reads, lifts=lifts)
+    assert bench.main(["calibrate", str(tmp_path), "--rows", "d,d,d,f", "--reads", "4"]) == 0
+    printed = capsys.readouterr().out
+    assert "clipped_reads = 1\n" in printed
+    assert "dark_offset_na = 60\n" in printed
 
 
 def test_calibrate_fails_when_every_dark_read_is_clipped(tmp_path, capsys):
@@ -133,7 +145,7 @@ def test_classify_fails_when_the_next_frame_takes_every_read():
 FRAME_ROWS = 64
 
 
-def frame_reads(first=-60e-9, again=(-70e-9, 100e-9)):
+def frame_reads(first=60e-9, again=(70e-9, 100e-9)):
     """A frame of kinds d,l,f, then rows 0 to 3 of the next frame with row 2 dark."""
     kinds = {"d": 20e-9, "l": 2.8e-6, "f": 4.4e-6}
     reads = [kinds["dlf"[row % 3]] for row in range(FRAME_ROWS)]
@@ -155,9 +167,9 @@ FRAME_OPTIONS = ["--rows", "d,l,f", "--reads", "68", "--next", "d,l,d,d"]
 
 
 @pytest.mark.parametrize("first, again, worst, worst_again", [
-    (-60e-9, (-70e-9, 110e-9), 110, 110),
-    (-130e-9, (-70e-9, 40e-9), 130, 70),
-    (-60e-9, (-110e-9, 70e-9), 110, 110),
+    (60e-9, (70e-9, 110e-9), 110, 110),
+    (130e-9, (70e-9, 40e-9), 130, 70),
+    (60e-9, (110e-9, 70e-9), 110, 110),
 ])
 def test_frame_takes_the_worst_dark_row_over_both_frames(tmp_path, capsys, first, again, worst, worst_again):
     write_frame(tmp_path, frame_reads(first, again))

@@ -208,7 +208,7 @@ C {lab_pin.sym} 20 3870 0 1 {name=l135 lab=VDD}
 C {lab_pin.sym} -20 3900 0 0 {name=l136 lab=VCG}
 C {lab_pin.sym} 20 3930 0 1 {name=l137 lab=VCM}
 C {lab_pin.sym} 20 3900 0 1 {name=l138 lab=VSS}
-T {replica of MCG, VCM is S at a dark read of about 40 nA} 70 3840 0 0 0.2 0.2 {}
+T {replica of MCG, 32/24 of it at about 70 nA: VCM is S at a dark read of about 50 nA} 70 3840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4500 0 0 {name=MCLR L=2 W=9.24 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 4530 0 1 {name=l139 lab=VCLP}
 C {lab_pin.sym} -20 4500 0 0 {name=l140 lab=VCLP}

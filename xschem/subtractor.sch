@@ -143,4 +143,4 @@ C {lab_pin.sym} 20 4230 0 1 {name=l104 lab=CLAMP}
 C {lab_pin.sym} -20 4200 0 0 {name=l105 lab=VCLP}
 C {lab_pin.sym} 20 4170 0 1 {name=l106 lab=S}
 C {lab_pin.sym} 20 4200 0 1 {name=l107 lab=S}
-T {clamp, one unit of MCLR, own well on S: takes a row that pushes current, under 2 nA at a positive dark read} 70 4140 0 0 0.2 0.2 {}
+T {clamp, one unit of MCLR, own well on S: takes a row that pushes current, a few nA at a positive dark read} 70 4140 0 0 0.2 0.2 {}
