@@ -13,8 +13,10 @@ the next stage's diode in every judged bench.
 Full scale with IBIAS 10% low (``signoff sim signoff/column.toml transfer calibrate --corner
 ss_hot --samples 0 --at ibias=4.5u`` at commit 9c5c05c, 2026-12-26, drawn cells extracted): the
 transfer bench reads 4.15 uA and the calibrate bench's full-scale read 3.90 uA, against the
-4.3 uA that the work asks in both and the 4.0 uA of ``function_corners``. Listed in
-``signoff/pending``.
+4.3 uA that the work asks in both and the 4.0 uA of ``function_corners``. The calibrate bench's
+row swung 220 mV there. The same command at commit d49690a, where that row is sized to 250 mV,
+gives 4.15 uA from the transfer bench and 4.32 uA from the calibrate bench's read. The transfer
+figure stays in ``signoff/pending``.
 
 Crossings (``make crossings JOBS=3`` at commit 9c5c05c, 2026-12-26, calibrate at the nominal
 sample only, drawn cells extracted). Every block works at every crossing and no dark read is
