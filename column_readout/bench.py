@@ -80,14 +80,16 @@ def clamp_at_dark(reads, clamps, kinds):
     return max(found)
 
 
-def dark_after_full(reads, kinds):
-    """Signed dark read of largest magnitude among the rows that follow a full-scale row.
+def after_full(reads, kinds):
+    """Dark reads of the rows that follow a full-scale row; a read given as None (clipped) is left out."""
+    return [value for index, value in enumerate(reads)
+            if index > 0 and value is not None and kinds[index % len(kinds)] == "d"
+            and kinds[(index - 1) % len(kinds)] == "f"]
 
-    A read given as None (clipped) is left out.
-    """
-    found = [value for index, value in enumerate(reads)
-             if index > 0 and value is not None and kinds[index % len(kinds)] == "d"
-             and kinds[(index - 1) % len(kinds)] == "f"]
+
+def dark_after_full(reads, kinds):
+    """Signed dark read of largest magnitude among the rows that follow a full-scale row."""
+    found = after_full(reads, kinds)
     if not found:
         raise measure.MeasureError("no dark row follows a full-scale row")
     return measure.worst_magnitude(found)
@@ -190,14 +192,13 @@ def run(arguments):
             figures["low_rows_mean_na"] = sum(groups["l"]) / len(groups["l"]) * 1e9
         if "f" in groups:
             figures["full_rows_min_ua"] = min(groups["f"]) * 1e6
-            figures["dark_after_full_na"] = dark_after_full(
-                [value if index not in cut else None for index, value in enumerate(reads[:frame])], kinds) * 1e9
+            readable = [value if index not in cut else None for index, value in enumerate(reads[:frame])]
+            figures["dark_after_full_na"] = dark_after_full(readable, kinds) * 1e9
         again = [value for index, (kind, value) in enumerate(zip(following, reads[frame:]))
                  if kind == "d" and frame + index not in cut]
         if again:
             figures["next_frame_dark_max_na"] = abs(measure.worst_magnitude(again)) * 1e9
-        after = [value for index, value in enumerate(reads[:frame]) if index not in cut and index > 0
-                 and kinds[index % len(kinds)] == "d" and kinds[(index - 1) % len(kinds)] == "f"]
+        after = after_full([value if index not in cut else None for index, value in enumerate(reads[:frame])], kinds)
         if after and again and "f" not in following:
             figures["tail_after_full_na"] = (sum(after) / len(after) - sum(again) / len(again)) * 1e9
     return figures

@@ -217,9 +217,10 @@ def readout_offsets(header, netlist, folder, i_pixel, code, seed, below=200e-9):
 
     The slots map the pixel current to the current at S and give the DAC's mean step and its step
     at the found code. They run with the pixel current LIFT below the reset current, so that every
-    code leaves a positive output through the common-gate device. The ramp then rises by 4 nA a clock over 80 clocks from 200 nA below the zero of
-    S, since the threshold lay from 36 nA below to 74 nA above it in the runs at the corners, and the clock
-    at which the comparator's decision changes gives its threshold.
+    code leaves a positive output through the common-gate device. The ramp then rises by 4 nA a
+    clock over 80 clocks from 200 nA below the zero of S, since the threshold lay from 36 nA below
+    to 74 nA above it in the runs at the corners, and the clock at which the comparator's decision
+    changes gives its threshold.
     """
     centre = min(max(code, -31), 30)
     codes = [0, 0, -32, 31, centre - 1, centre, centre + 1]
