@@ -794,6 +794,10 @@ S in the reset phase
   clamp, about 0.3 to 0.4 V above its dark level. The next row must bring S back down, which a
   dark row does by its sample, but a dim row after dark rows that pushed current starts from
   there and settles late.
+- Bench limit: the dim bench finds the code that pushes -100 nA from reads of the diode less the
+  clamp at the samples, which S has not settled for a negative level. The pushed dark rows read
+  -66 to -86 nA at the slow corners and +32 nA at ff_hot, so ff_hot's figure is not taken on the
+  case that the row intends.
 - Status: ``dim_after_dark`` stays in ``signoff/pending``. The remedies are a held gate with less
   injection (a compensated switch on GP_OUT) or a stronger path that holds S at VCM through the
   reset only.
