@@ -1,4 +1,4 @@
-Column settling: a dark row, a full-scale row and a dark row read in sequence
+Column settling: a dark row, a full-scale row held selected for 3 us, and a dark row, read in sequence
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/column_lumped.spice
@@ -46,15 +46,17 @@ vd1 d1_in 0 0
 vd0 d0_in 0 0
 
 * ROW SEQUENCE
-* Rows 0, 1 and 2 are reset in turn, row 1 is exposed, then all three are read with the frame's timing.
+* Rows 0, 1 and 2 are reset in turn, row 1 is exposed, then all three are read with the frame's timing,
+* except that row 1 stays selected for 3 us with no reset, so that the current it settles to is
+* read at the end of that hold rather than inside the row's slot.
 * Row 2 stays selected between the passes and to the end, because the logic always selects a row.
 vsel0 sel_in0 0 pwl(0 0 103n 0 105n {vdd} 600n {vdd} 602n 0 2603n 0 2605n {vdd} 3100n {vdd} 3102n 0)
-vsel1 sel_in1 0 pwl(0 0 603n 0 605n {vdd} 1100n {vdd} 1102n 0 3103n 0 3105n {vdd} 3600n {vdd} 3602n 0)
-vsel2 sel_in2 0 pwl(0 0 1103n 0 1105n {vdd} 2600n {vdd} 2602n 0 3603n 0 3605n {vdd})
+vsel1 sel_in1 0 pwl(0 0 603n 0 605n {vdd} 1100n {vdd} 1102n 0 3103n 0 3105n {vdd} 6100n {vdd} 6102n 0)
+vsel2 sel_in2 0 pwl(0 0 1103n 0 1105n {vdd} 2600n {vdd} 2602n 0 6103n 0 6105n {vdd})
 vrst0 rst_in0 0 pwl(0 0 250n 0 252n {vdd} 450n {vdd} 475n 0 2750n 0 2752n {vdd} 2950n {vdd} 2975n 0)
-vrst1 rst_in1 0 pwl(0 0 750n 0 752n {vdd} 950n {vdd} 975n 0 3250n 0 3252n {vdd} 3450n {vdd} 3475n 0)
-vrst2 rst_in2 0 pwl(0 0 1250n 0 1252n {vdd} 1450n {vdd} 1475n 0 3750n 0 3752n {vdd} 3950n {vdd} 3975n 0)
-vrstmode rstmode_in 0 pwl(0 0 250n 0 252n {vdd} 500n {vdd} 502n 0 750n 0 752n {vdd} 1000n {vdd} 1002n 0 1250n 0 1252n {vdd} 1500n {vdd} 1502n 0 2750n 0 2752n {vdd} 3000n {vdd} 3002n 0 3250n 0 3252n {vdd} 3500n {vdd} 3502n 0 3750n 0 3752n {vdd} 4000n {vdd} 4002n 0)
+vrst1 rst_in1 0 pwl(0 0 750n 0 752n {vdd} 950n {vdd} 975n 0)
+vrst2 rst_in2 0 pwl(0 0 1250n 0 1252n {vdd} 1450n {vdd} 1475n 0 6250n 0 6252n {vdd} 6450n {vdd} 6475n 0)
+vrstmode rstmode_in 0 pwl(0 0 250n 0 252n {vdd} 500n {vdd} 502n 0 750n 0 752n {vdd} 1000n {vdd} 1002n 0 1250n 0 1252n {vdd} 1500n {vdd} 1502n 0 2750n 0 2752n {vdd} 3000n {vdd} 3002n 0 6250n 0 6252n {vdd} 6500n {vdd} 6502n 0)
 
 * NEXT STAGE
 vmeas IOUT_LOAD IOUT 0
@@ -68,8 +70,8 @@ vclamp CLAMP 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vmeas) v(SEL1) v(SEL2) v(PD1)
-tran 1n 4150n
+save i(vmeas) v(SEL1) v(SEL2) v(PD1) v(PD1_HELD)
+tran 1n 6650n
 meas tran pd_reset find v(PD1) at=1650n
 meas tran pd_read find v(PD1) at=3200n
 let fs_swing_mv = (pd_reset - pd_read) * 1000
@@ -77,6 +79,8 @@ print fs_swing_mv
 let iout = i(vmeas)
 let sel1 = v(SEL1)
 let sel2 = v(SEL2)
-wrdata settle.dat iout sel1 sel2
+let gate = v(PD1)
+let gate_dark = v(PD1_HELD)
+wrdata settle.dat iout sel1 sel2 gate gate_dark
 .endc
 .end

@@ -12,30 +12,54 @@ from pathlib import Path
 from . import measure, waveform
 
 CLOCK_NS = 100.0
+# The specification judges the settling 100 ns after row select.
+JUDGED_AFTER = 100e-9
 
 
-def settle(folder, rows, excursion=False, excursion_from=0.0):
+def settle(folder, rows, excursion=False, excursion_from=0.0, hold=145e-9, droop=False):
     """Settling of Iout after the select of the bright row and of the dark row that follows it.
 
-    The bright row settles to 0.5% of its own final value, and the dark row, whose final value is
-    near zero, to 0.5% of the bright row's. With excursion, also the most by which Iout leaves the
-    range from 0 to the bright row's final value from the time excursion_from to the end.
+    The bright row settles to 0.5% of its own final value, its value hold after its select, and
+    the dark row, whose final value is near zero, to 0.5% of the bright row's, its value 145 ns
+    after its select. With droop, the deck also writes the bright row's gate (gate) and that
+    gate's level before its exposure (gate_dark): the gate's own fall after the time at which the
+    specification judges the row, 100 ns after its select, is taken out of the row's current with
+    the transfer's slope, the current that the row adds to the dark row before it over the gate's
+    swing. With excursion, also the most by which Iout leaves the range from 0 to the bright row's
+    final value from the time excursion_from to the end.
     """
-    data = waveform.read(Path(folder) / "settle.dat", ["iout", f"sel{rows[0]}", f"sel{rows[1]}"])
+    names = ["iout", f"sel{rows[0]}", f"sel{rows[1]}"] + (["gate", "gate_dark"] if droop else [])
+    data = waveform.read(Path(folder) / "settle.dat", names)
     times, iout = next(iter(data.values())), data["iout"]
     figures = {}
     scale = None
-    for name, row in (("t_settle_ns", rows[0]), ("t_settle_to_dark_ns", rows[1])):
+    for name, row, after in (("t_settle_ns", rows[0], hold), ("t_settle_to_dark_ns", rows[1], 145e-9)):
         select = data[f"sel{row}"]
         level = (max(select) + min(select)) / 2
         edges = measure.crossings(times, select, level, rising=True)
         if not edges:
             raise measure.MeasureError(f"SEL{row} never rises")
         start = edges[-1]
-        end = start + 145e-9
-        figures[name] = measure.settling_time(times, iout, start, end, scale=scale) * 1e9
-        final = measure.value_at(times, iout, end)
+        end = start + after
+        current = iout
+        if droop and scale is None:
+            judged = start + JUDGED_AFTER
+            if not judged < end:
+                raise measure.MeasureError("the hold ends before the row is judged")
+            gate = data["gate"]
+            at_judged = measure.value_at(times, gate, judged)
+            swing = measure.value_at(times, data["gate_dark"], end) - measure.value_at(times, gate, end)
+            if swing <= 0:
+                raise measure.MeasureError("the bright row's gate stands above its dark level")
+            slope = (measure.value_at(times, iout, end) - measure.value_at(times, iout, start - 5e-9)) / swing
+            current = [value - slope * (at_judged - level) if when > judged else value
+                   for when, value, level in zip(times, iout, gate)]
+            figures["gate_droop_mv"] = (at_judged - measure.value_at(times, gate, end)) * 1e3
+        final = measure.value_at(times, current, end)
+        figures[name] = measure.settling_time(times, current, start, end, scale=scale) * 1e9
         figures[name.replace("t_settle", "iout_final").replace("_ns", "_ua")] = final * 1e6
+        if scale is None:
+            figures["error_at_100ns_pct"] = (measure.value_at(times, current, start + JUDGED_AFTER) - final) / final * 100
         scale = final
     if excursion:
         full_scale = figures["iout_final_ua"] * 1e-6
@@ -144,6 +168,10 @@ def main(argv=None):
                         help="settle: also print how far Iout leaves the range from 0 to the bright row's final value")
     parser.add_argument("--excursion-from", type=float, default=0.0,
                         help="settle: time in ns from which the excursion is judged")
+    parser.add_argument("--hold", type=float, default=145.0,
+                        help="settle: time in ns after the bright row's select at which its final value is taken")
+    parser.add_argument("--droop", action="store_true",
+                        help="settle: take the bright row's gate droop out of its final value (columns gate, gate_dark)")
     arguments = parser.parse_args(argv)
     if not arguments.folder:
         parser.error("give the run folder, or set SIGNOFF_DIR")
@@ -162,7 +190,8 @@ def run(arguments):
         rows = [int(row) for row in arguments.rows.split(",")]
         if len(rows) != 2:
             raise ValueError("settle needs --rows BRIGHT,DARK")
-        return settle(arguments.folder, rows, arguments.excursion, arguments.excursion_from * 1e-9)
+        return settle(arguments.folder, rows, arguments.excursion, arguments.excursion_from * 1e-9,
+                      arguments.hold * 1e-9, arguments.droop)
     reads = row_reads(arguments.folder, arguments.bench)
     if arguments.reads and len(reads) != arguments.reads:
         raise measure.MeasureError(f"{len(reads)} reads where the sequence makes {arguments.reads}")

@@ -237,6 +237,66 @@ def test_settle_measures_each_row(tmp_path):
 
 
 
+def write_held(folder, tail, droop_per_us=0.0, columns="time iout sel2 sel3 gate gate_dark"):
+    # a bright row selected from 200 ns for 3.2 us: 5 uA reached with 8 ns, less a tail of the given
+    # share of it that decays with 700 ns, plus what a gate drooping at droop_per_us (V/us) adds
+    # through the transfer's 20 uA/V; the dark row before it reads 0
+    lines = [columns]
+    for index in range(4000):
+        t = index * 1e-9
+        sel2 = 1.8 if 200e-9 <= t < 3400e-9 else 0.0
+        sel3 = 1.8 if t >= 3403e-9 else 0.0
+        gate = 0.85 if t < 200e-9 else 0.60 - droop_per_us * (t - 200e-9) * 1e6
+        if t < 200e-9:
+            iout = 0.0
+        elif t < 3403e-9:
+            since = t - 200e-9
+            iout = 5e-6 * (1 - math.exp(-since / 8e-9) - tail * math.exp(-since / 700e-9))
+            iout += 20e-6 * (0.60 - gate)
+        else:
+            iout = 5e-6 * math.exp(-(t - 3403e-9) / 4e-9)
+        lines.append(f"{t:.9e} {iout} {sel2} {sel3} {gate} 0.85")
+    (folder / "settle.dat").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("tail", [0.007, 0.003])
+def test_settle_against_the_end_of_a_hold_sees_the_tail(tmp_path, tail):
+    write_held(tmp_path, tail)
+    held = bench.settle(tmp_path, [2, 3], hold=2990e-9)
+    # the last time, on a 0.01 ns grid, at which the row stands 0.5% of the final value from it
+    final = 1 - tail * math.exp(-2990 / 700)
+    expected = max(t / 100 for t in range(300000)
+                   if final - (1 - math.exp(-t / 800) - tail * math.exp(-t / 70000)) > 0.005 * final)
+    assert held["t_settle_ns"] == pytest.approx(expected, rel=0.05)
+    assert held["error_at_100ns_pct"] == pytest.approx(-tail * 100 * math.exp(-100 / 700), rel=0.02)
+    # a final taken 145 ns after the select hides the tail
+    assert bench.settle(tmp_path, [2, 3])["t_settle_ns"] < 50
+
+
+@pytest.mark.parametrize("droop_per_us", [0.002, 0.0])
+def test_settle_takes_the_gate_droop_out_of_the_final_value(tmp_path, droop_per_us):
+    write_held(tmp_path, 0.007, droop_per_us)
+    figures = bench.settle(tmp_path, [2, 3], hold=2990e-9, droop=True)
+    assert figures["gate_droop_mv"] == pytest.approx(droop_per_us * 2.89 * 1e3, abs=1e-6)
+    # the drooped current left in would add 20 uA/V * 5.8 mV = 116 nA, 2.3% of full scale
+    assert figures["iout_final_ua"] == pytest.approx(5.0 + 20 * droop_per_us * 0.1, rel=2e-3)
+    assert figures["t_settle_ns"] == pytest.approx(700 * math.log(0.007 / 0.005), rel=0.1)
+    left_in = bench.settle(tmp_path, [2, 3], hold=2990e-9)["iout_final_ua"]
+    assert left_in == pytest.approx(figures["iout_final_ua"] + 20 * droop_per_us * 2.89, rel=2e-3)
+
+
+def test_settle_droop_needs_the_gate_columns(tmp_path, capsys):
+    write_held(tmp_path, 0.007, columns="time iout sel2 sel3 pd1 pd1_held")
+    assert bench.main(["settle", str(tmp_path), "--rows", "2,3", "--hold", "2990", "--droop"]) == 1
+    assert "no vector gate" in capsys.readouterr().err
+
+
+def test_settle_droop_needs_a_hold_past_the_judged_time(tmp_path, capsys):
+    write_held(tmp_path, 0.007, 0.002)
+    assert bench.main(["settle", str(tmp_path), "--rows", "2,3", "--hold", "90", "--droop"]) == 1
+    assert "before the row is judged" in capsys.readouterr().err
+
+
 def test_settle_prints_the_excursion_only_when_asked(tmp_path, capsys):
     write_settle(tmp_path, 8e-9, 4e-9, kicks=[(1000e-9, -0.3e-6)])
     assert bench.main(["settle", str(tmp_path), "--rows", "2,3"]) == 0
