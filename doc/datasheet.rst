@@ -30,8 +30,11 @@ On read, Iout = sqrt(2K'(W/L)Iref)·dV - (K'W/2L)·dV^2, where dV is the photodi
 MT's gate since its reset. Full scale is a 250 mV swing.
 
 MCG is an nfet_01v8_lvt of 24/0.5 um. Its gate bias VCG comes from the bias cell, one resistor
-drop above the NMOS cascode bias VBNC, where MPN feeds it without a cascode. While CAL is high the
-gate of MCG is grounded, so the next stage adds nothing to the comparator's input CIN. The
+drop above the NMOS cascode bias VBNC, where MPN feeds it without a cascode, and a 1 pF capacitor
+holds it. The step of S at a full-scale read couples into VCG and VBNC. To keep it off VBN, the
+sinks' gate line, the NMOS reference is a low-impedance branch (MPN of 8 units, MNR and MNRC of 24)
+and VBN and VBNC have 2.6 pF filter capacitors. While CAL is high the gate of MCG is grounded, so
+the next stage adds nothing to the comparator's input CIN. The
 comparator's reference VCM is a replica of S at a dark read (MCMR, a scaled copy of MCG biased at
 about 70 nA), so the search decides with S where a dark read puts it. S sits low under MCG at a
 full-scale read, and the sinks on S are therefore 1/2 um units with only 0.15 V across their
@@ -527,7 +530,7 @@ The drawn cells, plotted by ``make plots`` from their layout scripts:
 
 .. figure:: plots/iref_mirror_layout.png
 
-   Reference mirror and bias lines, 95.05 um x 78.54 um.
+   Reference mirror and bias lines, 95.05 um x 129.69 um.
 
 .. figure:: plots/subtractor_layout.png
 

@@ -848,3 +848,25 @@ Calibrate bench's full-scale row short of 250 mV
 - Fix: the strobe is sized in the run as in the settle bench. It runs until the gate has fallen
   250 mV below its level at the end of the reset, and the bench prints the swing
   (``fs_swing_mv``).
+
+Full-scale row still rising after its sample
+--------------------------------------------
+
+- Failure: held selected for 3 us with no reset, a full-scale row read 1.08, 1.30, 1.28 and
+  0.83% below its held value 100 ns after row select at tt, ss_cold, ss_hot and ff_hot, and
+  settled to 0.5% only after 523, 797, 812 and 301 ns (``signoff sim signoff/column.toml settle``
+  at commit e070abd). The settle bench had taken its final value 145 ns after the select, where
+  the drift since the sample is under 0.05% of full scale, so it printed 59.6 to 82.2 ns.
+- Cause: S falls about 130 mV at a full-scale step. MCG's gate charge couples the step into VCG,
+  and MSUBC's overlap and the wiring couple it into VBNC. VCG had no capacitor and feeds the NMOS
+  reference through RCG, so VBNC_R and VBN_R moved with it, and the filtered lines VBN and VBNC
+  came back through their 250 ns filters over about a microsecond. MSUB and the DAC's sinks follow
+  VBN through their degeneration.
+- Fix: CFN and CFC of five units (2.6 pF), a 1 pF capacitor CCG on VCG, and the NMOS reference
+  at four times its current (MPN, MNR and MNRC four times as wide, RNR, RNC and RCG a quarter as
+  long), so that VBN_R is a quarter of its old impedance. Five units alone were enough for the
+  settling, but the filter capacitors then charged from MPN's 2 uA alone and were still tens of
+  millivolts short when the calibration began, and the dark offset missed its limit. At four
+  times the current they charge within the 3 us reset again. The settle bench now holds the
+  full-scale row for 3 us and judges it against its value at the end of the hold, with the gate's
+  own droop taken out.

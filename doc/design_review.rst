@@ -6,7 +6,8 @@ breaks the plan, its severity, the fix and the run or test that covers it. R1 to
 review of the plan, and C1 to C3 from a second reading of the plan and the specification, checked
 against the first-cut transistors. D1 to D7 came from the review of the first cut after its
 sign-off run, and V1 to V5 from the review of the revised plan. E1 to E15 came from the review of
-the drawn column, and W1 to W5 from the review of the output plan that followed it.
+the drawn column, W1 to W5 from the review of the output plan that followed it, and S1 from a
+later reading of the settle bench.
 
 .. list-table::
    :header-rows: 1
@@ -333,7 +334,13 @@ the drawn column, and W1 to W5 from the review of the output plan that followed 
      - A pedestal at IOUT must exceed the worst negative read, and a one-case check says little.
      - medium
      - A negative level reaches the next stage as nothing, so the benches read the diode's own
-       current and count a dark read with S more than 100 mV above VCM as clipped, a failure of
-       its own row. The method is the bare diode, so it agrees with it exactly. The clamp's
+       current and count a dark read with S more than 100 mV above VCM, or under 1 nA, as
+       clipped, a failure of its own row. The method is the bare diode, so it agrees with it exactly. The clamp's
        current at a positive dark read is printed.
      - project rows ``clipped_dark_reads`` and ``clipped_frame_reads``, ``clamp_at_dark_na``
+   * - S1
+     - Held for 3 us, a full-scale row reads 0.8 to 1.3% low at 100 ns: the step at S pulls VCG
+       and VBNC, and VBN recovers through its filter.
+     - high
+     - Larger filter caps, 1 pF on VCG, NMOS reference at four times its current.
+     - ``settle`` bench (``settling``)

@@ -60,7 +60,7 @@ def transfer(spec):
 
 # SETTLING
 def settling(spec):
-    fig, axes = figure()
+    fig, (whole, close) = plt.subplots(1, 2, figsize=SIZE, dpi=110)
     data = waveform.read(spec / "settle" / "tt" / "settle.dat", ["iout", "sel1"])
     times = next(iter(data.values()))
     level = (max(data["sel1"]) + min(data["sel1"])) / 2
@@ -68,12 +68,23 @@ def settling(spec):
     if not select:
         raise SystemExit("error: settle.dat: SEL1 never rises")
     start = select[-1]
-    shown = [(time, current) for time, current in zip(times, data["iout"]) if start - 50e-9 <= time <= start + 300e-9]
-    axes.plot([(time - start) * 1e9 for time, _ in shown], [current * 1e6 for _, current in shown], linewidth=1.2)
-    axes.axvline(100, color="grey", linewidth=0.6)
-    axes.set_xlabel("time from row select (ns)")
-    axes.set_ylabel("Iout (uA)")
-    axes.set_title("dark to full-scale row, tt", fontsize=8)
+    final = measure.value_at(times, data["iout"], start + 2990e-9) * 1e6
+    shown = [((time - start) * 1e9, current * 1e6) for time, current in zip(times, data["iout"])
+             if start - 50e-9 <= time <= start + 3000e-9]
+
+    # whole step, then the last 1% against the value at the end of the 3 us hold
+    for axes, span in ((whole, 300), (close, 3000)):
+        axes.grid(True, linewidth=0.3)
+        axes.plot([time for time, _ in shown if time <= span], [current for time, current in shown if time <= span],
+                  linewidth=1.2)
+        axes.axvline(100, color="grey", linewidth=0.6)
+        axes.set_xlabel("time from row select (ns)")
+    for edge in (final * 0.995, final * 1.005):
+        close.axhline(edge, color="grey", linewidth=0.6, linestyle=":")
+    close.set_ylim(final * 0.99, final * 1.01)
+    whole.set_ylabel("Iout (uA)")
+    whole.set_title("dark to full-scale row, tt", fontsize=8)
+    close.set_title("0.5% band of the held value", fontsize=8)
     save(fig, "settling.png")
 
 

@@ -26,11 +26,11 @@ set l_clamp_sink 1.0
 set cap_side 16.0
 set res_filter 500.0
 set res_reg 237.0
-set res_nr 56.0
-set res_nc 66.0
+set res_nr 14.0
+set res_nc 16.5
 set res_pc 50.0
 set res_ib 10.0
-set res_cg 45.0
+set res_cg 11.25
 set fingers_filter 20
 set fingers_reg 10
 set fingers_nr 4
@@ -47,18 +47,22 @@ set vdd_y 3.2
 set mirror_y 4.5          ;# PMOS mirror row and the switch PMOS row
 set cascode_y 7.3
 set node_pitch 0.55       ;# metal2 lines between the PMOS rows
-set sink_y 2.0
-set sink_cascode_y 4.0
-set upper_y 9.65          ;# lowest row over the mirror, the clamp's well 1.27 um off the mirror's
-set follower_y0 8.4       ;# MCMR's lowest diffusion edge, 0.35 um over the mirror's well
+set tail_y 2.0
+set sink_y 4.0            ;# lowest MNR row, over MNT
+set sink_cascode_y 6.0
+set sink_rows 4
+set sink_row_pitch 4.8
+set upper_y 22.8          ;# lowest row over the sink rows
+set follower_y0 21.55     ;# MCMR's lowest diffusion edge
 set upper_pitch 1.3
 set track_pitch 0.8
 set res_x 0.5
 set res_gap 1.0
 set cap_x 1.0
-set cap_pitch 19.0
+set cap_pitch 19.0        ;# across and up
 set plate_strap 4.0       ;# from a capacitor's left edge to its metal4 strap
 set bottom_strap 5.5      ;# and to its metal3 strap, both clear of the resistor heads
+set cap_lane 18.55        ;# and to the metal4 lane right of its metal4 bottom plate contact
 set switch_x 2.5
 set switch_pitch 2.0
 set switch_post 0.6       ;# risers either side of a transmission gate
@@ -67,7 +71,6 @@ set mirror_pitch 2.8
 set sink_gap 4.8          ;# last PMOS dummy to the first NMOS dummy, clear of the n-well
 set tail_pitch 5.0        ;# MNT and its dummies
 set sink_pitch 3.4        ;# MNR and its dummies
-set sink_group_gap 0.6
 set clamp_x 14.3          ;# left diffusion edge of MCLR
 
 # channel tracks on metal3, bottom to top
@@ -78,9 +81,18 @@ set tracks {VDD BYPASS_B BYPASS VDD_SHIELD VCM VCLP VCG VBT NSR IBIAS VBP VREG_R
 set short_tracks {BYPASS_B BYPASS}
 
 # PMOS row order without its dummies, one finger a unit
-set mirror_order {MPN MPR MPV MPR MPT MPR MPR MPV MPR MPN}
+set mirror_order {MPN MPN MPN MPN MPR MPV MPR MPT MPR MPR MPV MPR MPN MPN MPN MPN}
 set cascode_of {MPR {MPRC VBP 2} MPV {MPVC VREG_R 1} MPT {MPTC VBT 1}}
 set node_line {MPR 0 MPN 1 MPV 2}
+
+# MIM units by row, bottom first
+# The units of a net touch, so that their plates join without a strap over another net's unit.
+set cap_rows {
+    {CFN CFP CVM CFC CFV}
+    {CFN CFN CCG CFC CFC}
+    {CFN CFN CCG CFC CFC}
+}
+set cap_net {CFN VBN CFC VBNC CFP VBPC CFV VREG CVM VCM CCG VCG}
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -214,14 +226,14 @@ foreach net $tracks {
 
 # RAILS
 set mirror_x0 [expr {$switch_x + 4 * $switch_pitch + $mirror_gap}]
-set mirror_x11 [expr {$mirror_x0 + 11 * $mirror_pitch}]
-set sink_x0 [expr {$mirror_x11 + $sink_gap}]
+set mirror_end [expr {$mirror_x0 + ([llength $mirror_order] + 1) * $mirror_pitch}]
+set sink_x0 [expr {$mirror_end + $sink_gap}]
 tap psd psc 0.3 [expr {$width - 0.3}] $vss_y
-tap nsd nsc [expr {$switch_x - 0.8}] [expr {$mirror_x11 + 1.6}] $vdd_y
-rect nwell [expr {$switch_x - 1.2}] [expr {$vdd_y - 0.4}] [expr {$mirror_x11 + 2.0}] [expr {$cascode_y + 0.75}]
+tap nsd nsc [expr {$switch_x - 0.8}] [expr {$mirror_end + 1.6}] $vdd_y
+rect nwell [expr {$switch_x - 1.2}] [expr {$vdd_y - 0.4}] [expr {$mirror_end + 2.0}] [expr {$cascode_y + 0.75}]
 
 # The supply risers also tie the shield tracks, and the right one the VSS end of the upper tap rail.
-set vdd_x [expr {$mirror_x11 + 1.5}]
+set vdd_x [expr {$mirror_end + 1.5}]
 riser VDD_SHIELD $vdd_x $vdd_y
 via2 $vdd_x [track VDD] 0.2 0.2
 foreach x [list 0.6 [expr {$width - 0.4}]] {
@@ -312,86 +324,119 @@ dict for {unit line} $node_line {
 riser VCG [lindex [dict get $node_xs MPN] end] [expr {$jog_y + 0.5 + [dict get $node_line MPN] * $node_pitch}] metal1
 
 # gate lines
-set first [expr {$mirror_x0 + $mirror_pitch}]
-set last [expr {$mirror_x0 + 10 * $mirror_pitch}]
-set middle [expr {$mirror_x0 + 5.5 * $mirror_pitch}]
+set cascoded [lsearch -all -not -exact $mirror_order MPN]
+set first [expr {$mirror_x0 + ([lindex $cascoded 0] + 1) * $mirror_pitch}]
+set last [expr {$mirror_x0 + ([lindex $cascoded end] + 1) * $mirror_pitch}]
+set middle [expr {$mirror_x0 + ([llength $mirror_order] + 1) / 2.0 * $mirror_pitch}]
 set gate_riser [expr {$mirror_x0 - 1.5}]
-rect li [expr {$gate_riser - 0.085}] [expr {$mirror_gate - 0.085}] [expr {$last + $l_mirror / 2.0}] [expr {$mirror_gate + 0.085}]
-gate_line [expr {$first + $mirror_pitch}] [expr {$last - $mirror_pitch}] $cascode_gate $l_cascode
+rect li [expr {$gate_riser - 0.085}] [expr {$mirror_gate - 0.085}] [expr {$mirror_end - $mirror_pitch + $l_mirror / 2.0}] [expr {$mirror_gate + 0.085}]
+gate_line $first $last $cascode_gate $l_cascode
 riser VBP $gate_riser $mirror_gate
 riser VBPC_R [expr {$middle - $mirror_pitch}] $cascode_gate
 
 # NMOS LINES
-# MNT sits between two dummies, and the six columns of MNR under MNRC between two lvt dummies.
-set sink_units {DUMMY MNT DUMMY DUMMYLVT MNR MNR MNR MNR MNR MNR DUMMYLVT}
-set sink_cascode_s [sd_offset $l_sink_cascode]
-set sink_gate [expr {$sink_y - [gate_offset nfet $w_sink]}]
-set sink_cascode_gate [expr {$sink_cascode_y + [gate_offset nfet $w_sink]}]
-set sink_jog [expr {($sink_y + $sink_cascode_y) / 2.0}]
-set nsr_y [expr {$vss_y + 0.55}]                      ;# MNR sources
-set vbn_r_y [expr {$sink_cascode_gate + 0.55}]        ;# MNRC drains
-set sink_xs {}
-for {set j 0} {$j < [llength $sink_units]} {incr j} {
-    set unit [lindex $sink_units $j]
-    if {$j == 0} {
-        set x $sink_x0
-    } elseif {$j == 3} {
-        set x [expr {$x + ($tail_pitch + $sink_pitch) / 2.0 + $sink_group_gap}]
-    } else {
-        set x [expr {$x + ($j > 3 ? $sink_pitch : $tail_pitch)}]
+# MNT sits between two dummies, and the columns of MNR under MNRC stand in rows over it, each
+# row between two lvt dummies. Instance names stay unique, since gencell changes an instance
+# that already has the name instead of placing a new one.
+set tail_units {DUMMY MNT DUMMY}
+set sink_units {DUMMYLVT MNR MNR MNR MNR MNR MNR DUMMYLVT}
+set tail_s [sd_offset $l_tail]
+set tail_gate [expr {$tail_y - [gate_offset nfet $w_sink]}]
+for {set j 0} {$j < [llength $tail_units]} {incr j} {
+    set unit [lindex $tail_units $j]
+    set x [expr {$sink_x0 + $j * $tail_pitch}]
+    set source [expr {$x - $tail_s}]
+    set drain [expr {$x + $tail_s}]
+    transistor nfet_01v8 ${unit}_N$j $w_sink $l_tail $x $tail_y bottom
+    mcon $source $tail_y
+    mcon $drain $tail_y
+    rect metal1 [expr {$source - 0.145}] $vss_y [expr {$source + 0.145}] $tail_y
+    if {$unit eq "DUMMY"} {
+        rect metal1 [expr {$drain - 0.145}] $vss_y [expr {$drain + 0.145}] $tail_y
+        rect li [expr {$x - 0.085}] $vss_y [expr {$x + 0.085}] $tail_gate
+        continue
     }
-    lappend sink_xs $x
-    set type [expr {$j > 2 ? "nfet_01v8_lvt" : "nfet_01v8"}]
-    set l [expr {$j > 2 ? $l_sink : $l_tail}]
-    transistor $type ${unit}_$j $w_sink $l $x $sink_y bottom
-    set source [expr {$x - [sd_offset $l]}]
-    set drain [expr {$x + [sd_offset $l]}]
-    mcon $source $sink_y
-    mcon $drain $sink_y
-    switch -glob $unit {
-        DUMMY* {
-            rect metal1 [expr {$source - 0.145}] $vss_y [expr {$source + 0.145}] $sink_y
-            rect metal1 [expr {$drain - 0.145}] $vss_y [expr {$drain + 0.145}] $sink_y
-            rect li [expr {$x - 0.085}] $vss_y [expr {$x + 0.085}] $sink_gate
+    rect metal1 [expr {$drain - 0.145}] $tail_gate [expr {$drain + 0.145}] $tail_y
+    rect li [expr {$x - $l_tail / 2.0}] [expr {$tail_gate - 0.085}] [expr {$drain + 0.085}] [expr {$tail_gate + 0.085}]
+    mcon $drain $tail_gate
+    riser VBT $drain $tail_y
+}
+
+set sink_s [sd_offset $l_sink]
+set sink_cascode_s [sd_offset $l_sink_cascode]
+set columns [lsearch -exact -all $sink_units MNR]
+set first [expr {$sink_x0 + [lindex $columns 0] * $sink_pitch}]
+set last [expr {$sink_x0 + [lindex $columns end] * $sink_pitch}]
+set vbn_r_x [expr {$last + 1.3}]
+set vbnc_r_x [expr {$last + 2.0}]
+set nnr_x [expr {($first + $last) / 2.0}]
+for {set row 0} {$row < $sink_rows} {incr row} {
+    set y [expr {$sink_y + $row * $sink_row_pitch}]
+    set y_cascode [expr {$sink_cascode_y + $row * $sink_row_pitch}]
+    set gate [expr {$y - [gate_offset nfet $w_sink]}]
+    set cascode_gate [expr {$y_cascode + [gate_offset nfet $w_sink]}]
+    set jog [expr {($y + $y_cascode) / 2.0}]
+    set nsr_y [expr {$y - 1.05}]                      ;# MNR sources
+    set vbn_r_y [expr {$cascode_gate + 0.55}]         ;# MNRC drains
+    for {set j 0} {$j < [llength $sink_units]} {incr j} {
+        set unit [lindex $sink_units $j]
+        set x [expr {$sink_x0 + $j * $sink_pitch}]
+        set source [expr {$x - $sink_s}]
+        set drain [expr {$x + $sink_s}]
+        transistor nfet_01v8_lvt ${unit}_${row}_$j $w_sink $l_sink $x $y bottom
+
+        # A dummy reaches VSS from its outer stripe only, down past the dummies below it, so
+        # that its inner stripe stays clear of the VBNC_R riser's landings.
+        if {$unit eq "DUMMYLVT"} {
+            set outer [expr {$j ? $drain : $source}]
+            mcon $outer $y
+            rect metal1 [expr {$outer - 0.145}] $vss_y [expr {$outer + 0.145}] $y
+            foreach stripe [list $source $drain] {
+                rect li [expr {$stripe - 0.085}] [expr {$gate - 0.085}] [expr {$stripe + 0.085}] $y
+            }
+            rect li [expr {$source - 0.085}] [expr {$gate - 0.085}] [expr {$drain + 0.085}] [expr {$gate + 0.085}]
+            continue
         }
-        MNT {
-            rect metal1 [expr {$source - 0.145}] $vss_y [expr {$source + 0.145}] $sink_y
-            rect metal1 [expr {$drain - 0.145}] $sink_gate [expr {$drain + 0.145}] $sink_y
-            rect li [expr {$x - $l / 2.0}] [expr {$sink_gate - 0.085}] [expr {$drain + 0.085}] [expr {$sink_gate + 0.085}]
-            mcon $drain $sink_gate
-            riser VBT $drain $sink_y
-        }
-        MNR {
-            rect metal1 [expr {$source - 0.145}] $nsr_y [expr {$source + 0.145}] $sink_y
-            transistor $type MNRC_$j $w_sink $l_sink_cascode $x $sink_cascode_y top
-            set upper [expr {$x - $sink_cascode_s}]
-            set cascode_drain [expr {$x + $sink_cascode_s}]
-            mcon $upper $sink_cascode_y
-            mcon $cascode_drain $sink_cascode_y
-            rect metal1 [expr {$drain - 0.145}] $sink_y [expr {$drain + 0.145}] [expr {$sink_jog + 0.115}]
-            rect metal1 [expr {$upper - 0.145}] [expr {$sink_jog - 0.115}] [expr {$upper + 0.145}] $sink_cascode_y
-            rect metal1 [expr {$cascode_drain - 0.145}] $sink_cascode_y [expr {$cascode_drain + 0.145}] $vbn_r_y
-        }
+
+        transistor nfet_01v8_lvt MNRC_${row}_$j $w_sink $l_sink_cascode $x $y_cascode top
+        set upper [expr {$x - $sink_cascode_s}]
+        set cascode_drain [expr {$x + $sink_cascode_s}]
+        mcon $source $y
+        mcon $drain $y
+        mcon $upper $y_cascode
+        mcon $cascode_drain $y_cascode
+        rect metal1 [expr {$source - 0.145}] $nsr_y [expr {$source + 0.145}] $y
+        rect metal1 [expr {$drain - 0.145}] $y [expr {$drain + 0.145}] [expr {$jog + 0.115}]
+        rect metal1 [expr {$upper - 0.145}] [expr {$jog - 0.115}] [expr {$upper + 0.145}] $y_cascode
+        rect metal1 [expr {$cascode_drain - 0.145}] $y_cascode [expr {$cascode_drain + 0.145}] $vbn_r_y
+    }
+
+    # joins, gate lines and risers
+    rect metal1 [expr {$first - $sink_cascode_s - 0.145}] [expr {$jog - 0.115}] [expr {$last + $sink_s + 0.145}] [expr {$jog + 0.115}]
+    rect metal1 [expr {$first - $sink_s - 0.145}] [expr {$nsr_y - 0.115}] [expr {$last - $sink_s + 0.145}] [expr {$nsr_y + 0.115}]
+    rect metal1 [expr {$first + $sink_cascode_s - 0.145}] [expr {$vbn_r_y - 0.115}] $vbn_r_x [expr {$vbn_r_y + 0.115}]
+    gate_line $first $last $gate $l_sink
+    gate_line $first $last $cascode_gate $l_sink_cascode
+    rect li $last [expr {$gate - 0.085}] [expr {$vbn_r_x + 0.085}] [expr {$gate + 0.085}]
+    rect li $last [expr {$cascode_gate - 0.085}] [expr {$vbnc_r_x + 0.085}] [expr {$cascode_gate + 0.085}]
+    via1 $vbn_r_x $vbn_r_y
+    via1 $nnr_x $jog
+    if {$row == 0} {
+        riser NSR [expr {$first - $sink_s}] $y
+        riser VBN_R $vbn_r_x $gate
+        riser VBNC_R $vbnc_r_x $cascode_gate
+        continue
+    }
+    via1 [expr {$first - $sink_s}] $y
+    foreach {x level} [list $vbn_r_x $gate $vbnc_r_x $cascode_gate] {
+        mcon $x $level
+        via1 $x $level
     }
 }
 
-# MNR joins, gate lines and risers
-set columns [lsearch -exact -all $sink_units MNR]
-set first [lindex $sink_xs [lindex $columns 0]]
-set last [lindex $sink_xs [lindex $columns end]]
-set vbn_r_x [expr {$last + 1.3}]
-set vbnc_r_x [expr {$last + 2.0}]
-rect metal1 [expr {$first - $sink_cascode_s - 0.145}] [expr {$sink_jog - 0.115}] [expr {$last + [sd_offset $l_sink] + 0.145}] [expr {$sink_jog + 0.115}]
-rect metal1 [expr {$first - [sd_offset $l_sink] - 0.145}] [expr {$nsr_y - 0.115}] [expr {$last - [sd_offset $l_sink] + 0.145}] [expr {$nsr_y + 0.115}]
-rect metal1 [expr {$first + $sink_cascode_s - 0.145}] [expr {$vbn_r_y - 0.115}] $vbn_r_x [expr {$vbn_r_y + 0.115}]
-gate_line $first $last $sink_gate $l_sink
-gate_line $first $last $sink_cascode_gate $l_sink_cascode
-rect li $last [expr {$sink_gate - 0.085}] [expr {$vbn_r_x + 0.085}] [expr {$sink_gate + 0.085}]
-rect li $last [expr {$sink_cascode_gate - 0.085}] [expr {$vbnc_r_x + 0.085}] [expr {$sink_cascode_gate + 0.085}]
-riser NSR [expr {$first - [sd_offset $l_sink]}] $sink_y
-riser VBN_R $vbn_r_x $sink_gate
-via1 $vbn_r_x $vbn_r_y
-riser VBNC_R $vbnc_r_x $sink_cascode_gate
+# The rows share NNR on a metal2 strap down the middle of the block.
+set jog [expr {($sink_y + $sink_cascode_y) / 2.0}]
+rect metal2 [expr {$nnr_x - 0.15}] $jog [expr {$nnr_x + 0.15}] [expr {$jog + ($sink_rows - 1) * $sink_row_pitch}]
 
 # BYPASS SWITCHES
 set switch_s [sd_offset $l_switch]
@@ -513,6 +558,12 @@ set last_source [stripe $follower_xc $l_follower $fingers_follower $fingers_foll
 rect metal1 [expr {[stripe $follower_xc $l_follower $fingers_follower 1] - 0.145}] [expr {$follower_bar - 0.115}] \
     [expr {max($vdd_x + 0.16, $last_source - 0.645)}] [expr {$follower_bar + 0.115}]
 via1 $vdd_x $follower_bar
+
+# The VSS rail is too far below for latch-up, so a tap under MCMR rises to the VSS shield track.
+set follower_tap_y [expr {$follower_bar - 0.45}]
+set follower_tap_x [expr {$follower_x + 2.5}]         ;# between the mirror's risers
+tap psd psc [expr {$follower_x + 0.4}] [expr {$follower_x + [diff_width $l_follower $fingers_follower] - 0.4}] $follower_tap_y
+riser VSS_SHIELD $follower_tap_x $follower_tap_y metal1
 rect metal1 [expr {$vcm_x - 0.16}] [expr {$upper_tap_y - 0.16}] [expr {$last_source + 0.145}] [expr {$upper_tap_y + 0.16}]
 set follower_pad [expr {$follower_y + [gate_offset nfet $w_follower]}]
 rect li [expr {[gate_x $follower_xc $l_follower $fingers_follower 0] - $l_follower / 2.0}] [expr {$follower_pad - 0.085}] \
@@ -580,17 +631,45 @@ foreach {name length fingers ends} [list \
 }
 
 # CAPACITORS
-# Each top plate comes down on metal4 to its track, and each bottom plate on metal3 to VSS,
-# the top track, which no other metal3 crosses.
-set column 0
-foreach {name net} {CFN VBN CFC VBNC CFP VBPC CFV VREG CVM VCM} {
-    set x [expr {$cap_x + $column * $cap_pitch}]
-    capacitor $name $x $cap_y
-    set plate_x [expr {$x + $plate_strap}]
-    rect metal4 [expr {$plate_x - 0.5}] [track $net] [expr {$plate_x + 0.5}] [expr {$cap_y + 2.0}]
-    via3 $plate_x [track $net] 0.25 0.2
-    rect metal3 [expr {$x + $bottom_strap}] [track VSS] [expr {$x + $bottom_strap + 2.0}] [expr {$cap_y + 0.5}]
-    incr column
+# Each top plate in the bottom row comes down on metal4 to its track, and each bottom plate on
+# metal3 to VSS, the top track, which no other metal3 crosses. An upper unit joins the unit
+# below it on its net, or else, on a rung in the gap below, the unit to its left. CCG has
+# neither, so its rung meets a lane down the gap to its left. The lane passes CVM, which is
+# harmless, since MCMR makes VCM follow VCG anyway.
+for {set row 0} {$row < [llength $cap_rows]} {incr row} {
+    set y [expr {$cap_y + $row * $cap_pitch}]
+    set rung_y [expr {$y + 0.2 - ($cap_pitch - $cap_side) / 2.0}]
+    for {set column 0} {$column < [llength [lindex $cap_rows $row]]} {incr column} {
+        set name [lindex $cap_rows $row $column]
+        set net [dict get $cap_net $name]
+        set x [expr {$cap_x + $column * $cap_pitch}]
+        set plate_x [expr {$x + $plate_strap}]
+        capacitor ${name}_[expr {$row * 5 + $column}] $x $y
+        if {$row == 0} {
+            rect metal4 [expr {$plate_x - 0.5}] [track $net] [expr {$plate_x + 0.5}] [expr {$y + 2.0}]
+            via3 $plate_x [track $net] 0.25 0.2
+            rect metal3 [expr {$x + $bottom_strap}] [track VSS] [expr {$x + $bottom_strap + 2.0}] [expr {$y + 0.5}]
+            continue
+        }
+        rect metal3 [expr {$x + $bottom_strap}] [expr {$y - $cap_pitch + $cap_side}] [expr {$x + $bottom_strap + 2.0}] [expr {$y + 0.5}]
+
+        set below [dict get $cap_net [lindex $cap_rows [expr {$row - 1}] $column]]
+        set left [expr {$column ? [dict get $cap_net [lindex $cap_rows $row [expr {$column - 1}]]] : ""}]
+        if {$below eq $net} {
+            rect metal4 [expr {$plate_x - 0.5}] [expr {$y - $cap_pitch + $cap_side - 2.0}] [expr {$plate_x + 0.5}] [expr {$y + 2.0}]
+            continue
+        }
+        rect metal4 [expr {$plate_x - 0.5}] [expr {$rung_y - 0.5}] [expr {$plate_x + 0.5}] [expr {$y + 2.0}]
+        if {$left eq $net} {
+            set end [expr {$plate_x - $cap_pitch}]
+            rect metal4 [expr {$end - 0.5}] [expr {$rung_y - 0.5}] [expr {$end + 0.5}] [expr {$y + 2.0}]
+        } else {
+            set end [expr {$x - $cap_pitch + $cap_lane}]
+            rect metal4 [expr {$end - 0.3}] [track $net] [expr {$end + 0.3}] $rung_y
+            via3 $end [track $net] 0.25 0.2
+        }
+        rect metal4 [expr {min($end, $plate_x) - 0.5}] [expr {$rung_y - 0.5}] [expr {max($end, $plate_x) + 0.5}] [expr {$rung_y + 0.5}]
+    }
 }
 
 # PORTS

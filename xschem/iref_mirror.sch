@@ -39,29 +39,29 @@ C {lab_pin.sym} 1350 -30 0 1 {name=l12 lab=VBPC_R}
 C {lab_pin.sym} 1350 30 0 1 {name=l13 lab=IBIAS}
 C {lab_pin.sym} 1330 0 0 0 {name=l14 lab=VSS}
 T {keeps pin off VBPC} 1420 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MPN L=1.5 W=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MPN L=1.5 W=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l15 lab=VCG}
 C {lab_pin.sym} -20 300 0 0 {name=l16 lab=VBP}
 C {lab_pin.sym} 20 270 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 20 300 0 1 {name=l18 lab=VDD}
-T {2 units, uncascoded so that VCG clears it at ss_cold} 70 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 300 0 0 {name=RNC L=66 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {8 units, uncascoded so that VCG clears it at ss_cold. Four times the old current charges the filter caps within 2 us of IBIAS} 70 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 300 0 0 {name=RNC L=16.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 270 0 1 {name=l23 lab=VBNC_R}
 C {lab_pin.sym} 900 330 0 1 {name=l24 lab=VBN_R}
 C {lab_pin.sym} 880 300 0 0 {name=l25 lab=VSS}
 T {0.14 V above VBN, cascode headroom at ss} 970 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1350 300 0 0 {name=MNRC L=1 W=6 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1350 300 0 0 {name=MNRC L=1 W=24 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1370 270 0 1 {name=l26 lab=VBN_R}
 C {lab_pin.sym} 1330 300 0 0 {name=l27 lab=VBNC_R}
 C {lab_pin.sym} 1370 330 0 1 {name=l28 lab=NNR}
 C {lab_pin.sym} 1370 300 0 1 {name=l29 lab=VSS}
-T {unit cascode x6} 1420 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MNR L=2 W=6 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {unit cascode x24} 1420 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MNR L=2 W=24 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l30 lab=NNR}
 C {lab_pin.sym} -20 600 0 0 {name=l31 lab=VBN_R}
 C {lab_pin.sym} 20 630 0 1 {name=l32 lab=NSR}
 C {lab_pin.sym} 20 600 0 1 {name=l33 lab=VSS}
-T {sink reference, 6 units of 1/2 for a low Vdsat} 70 540 0 0 0.2 0.2 {}
+T {sink reference, 24 units of 1/2 for a low Vdsat. A low impedance at VBN_R keeps the signal path's kick on VBNC and VCG off VBN} 70 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 600 0 0 {name=MPV L=1.5 W=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 470 630 0 1 {name=l34 lab=NPV}
 C {lab_pin.sym} 430 600 0 0 {name=l35 lab=VBP}
@@ -79,11 +79,11 @@ C {lab_pin.sym} 1350 570 0 1 {name=l42 lab=VREG_R}
 C {lab_pin.sym} 1350 630 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1330 600 0 0 {name=l44 lab=VSS}
 T {VREG, 2 uA across 237 um of poly, 30 mV under 0.6 V for MC headroom} 1420 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1350 900 0 0 {name=RNR L=56 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1350 900 0 0 {name=RNR L=14 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1350 930 0 1 {name=l57 lab=NSR}
 C {lab_pin.sym} 1350 870 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 1330 900 0 0 {name=l59 lab=VSS}
-T {0.15 V at 2 uA, degenerates every sink} 1420 840 0 0 0.2 0.2 {}
+T {0.15 V, degenerates every sink} 1420 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MPT L=1.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l60 lab=NPT}
 C {lab_pin.sym} -20 1200 0 0 {name=l61 lab=VBP}
@@ -106,20 +106,20 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1350 1200 0 0 {name=RFN L=500 model=res_hi
 C {lab_pin.sym} 1350 1230 0 1 {name=l72 lab=VBN_R}
 C {lab_pin.sym} 1350 1170 0 1 {name=l73 lab=VBN}
 C {lab_pin.sym} 1330 1200 0 0 {name=l74 lab=VSS}
-T {filter, 250 ns with its cap} 1420 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CFN model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {filter, 1.2 us with its cap} 1420 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CFN model=cap_mim_m3_1 W=16 L=16 MF=5 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 1 {name=l75 lab=VBN}
 C {lab_pin.sym} 0 1530 0 1 {name=l76 lab=VSS}
-T {filter cap, 0.5 pF} 70 1440 0 0 0.2 0.2 {}
+T {filter cap, 5 units, 2.6 pF: a full-scale step at S moves VBN under 0.4 mV} 70 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 450 1500 0 0 {name=RFC L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 450 1530 0 1 {name=l77 lab=VBNC_R}
 C {lab_pin.sym} 450 1470 0 1 {name=l78 lab=VBNC}
 C {lab_pin.sym} 430 1500 0 0 {name=l79 lab=VSS}
-T {filter, 250 ns with its cap} 520 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1500 0 0 {name=CFC model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {filter, 1.2 us with its cap} 520 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1500 0 0 {name=CFC model=cap_mim_m3_1 W=16 L=16 MF=5 spiceprefix=X}
 C {lab_pin.sym} 900 1470 0 1 {name=l80 lab=VBNC}
 C {lab_pin.sym} 900 1530 0 1 {name=l81 lab=VSS}
-T {filter cap, 0.5 pF} 970 1440 0 0 0.2 0.2 {}
+T {filter cap, 5 units, 2.6 pF: MSUBC's overlap couples S into this line} 970 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1350 1500 0 0 {name=RFP L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1350 1530 0 1 {name=l82 lab=VBPC_R}
 C {lab_pin.sym} 1350 1470 0 1 {name=l83 lab=VBPC}
@@ -198,7 +198,11 @@ C {lab_pin.sym} -20 2700 0 0 {name=l129 lab=BYPASS}
 C {lab_pin.sym} 20 2670 0 1 {name=l130 lab=VDD}
 C {lab_pin.sym} 20 2700 0 1 {name=l131 lab=VDD}
 T {bypass complement} 70 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 3300 0 0 {name=RCG L=45 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 3300 0 0 {name=RCG L=11.25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 3300 0 0 {name=CCG model=cap_mim_m3_1 W=16 L=16 MF=2 spiceprefix=X}
+C {lab_pin.sym} 900 3270 0 1 {name=l900 lab=VCG}
+C {lab_pin.sym} 900 3330 0 1 {name=l901 lab=VSS}
+T {2 units, 1 pF: takes MCG's gate charge, which would otherwise pull VBNC_R and VBN_R} 970 3240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 3330 0 1 {name=l132 lab=VBNC_R}
 C {lab_pin.sym} 0 3270 0 1 {name=l133 lab=VCG}
 C {lab_pin.sym} -20 3300 0 0 {name=l134 lab=VSS}

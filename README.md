@@ -94,7 +94,7 @@ its one row is simulated on its extracted netlist at the four corners (same CI r
 |---|---|---|---|---|---|
 | pixel | 10.0 x 10.0 um | settling | at most 100 ns | 69.8 (ss_hot) to 48.7 ns | SIGNOFF PASS |
 | conveyor | 20.4 x 31.2 um | loop_stability | at least 60 deg | 70.6 (ff_hot) to 76.0 deg | SIGNOFF PASS |
-| iref_mirror | 95.1 x 78.5 um | full_scale | at least 4.0 uA | 4.51 (ss_hot) to 5.32 uA | SIGNOFF PASS |
+| iref_mirror | 95.1 x 129.7 um | full_scale | at least 4.0 uA | 4.51 (ss_hot) to 5.32 uA | SIGNOFF PASS |
 | subtractor | 28.5 x 19.5 um | settling | at most 100 ns | 74.4 (ss_hot) to 52.2 ns | SIGNOFF PASS |
 
 The cell configurations simulate the drawn pixel beside their own cell, so the column line's
@@ -232,65 +232,72 @@ metal4.
 
 ![subtractor layout](doc/plots/subtractor_layout.png)
 
-The bias cell, iref_mirror, is 95.05 um wide and 78.54 um tall. Its transistors stand in rows
+The bias cell, iref_mirror, is 95.05 um wide and 129.69 um tall. Its transistors stand in rows
 along the bottom edge above a VSS rail with a substrate tap: the bypass switches with their
 inverter on the left, the PMOS mirror in the middle and the NMOS lines on the right. The devices
 that set VCM and VCLP lie in a band over the mirror. A channel of 21 metal3 tracks runs above them
 from edge to edge. Device terminals rise to it on metal2, and the resistor heads come down to it
 on metal4. The ten resistors are snakes of the kit's generator in one block above the channel, and
-the five 16 um x 16 um MIM capacitors stand in a row on top. Each top plate comes down on metal4 to
-its track, and each bottom plate on metal3 to the VSS track at the top of the channel.
+fifteen 16 um x 16 um MIM units stand in three rows of five on top: five for CFN, five for CFC,
+two for CCG and one each for CFP, CFV and CVM. The units of a net touch, so their plates join
+without a strap over another net's unit. Each top plate of the bottom row comes down on metal4 to
+its track, and each bottom plate on metal3 to the VSS track at the top of the channel. CCG's
+units reach the VCG track on a metal4 lane in the gap beside CVM.
 
 From the bottom the tracks are VDD, BYPASS_B, BYPASS, VDD, VCM, VCLP, VCG, VBT, NSR, IBIAS, VBP,
 VREG_R, VBPC_R, VBNC_R, VBN_R, VSS, VREG, VBPC, VBNC, VBN and VSS. The inner VSS track separates
 the filtered lines from the raw and switching lines, and the inner VDD track keeps BYPASS and
 BYPASS_B away from VCM, VCLP and VCG, because a tile of columns shares this bias. BYPASS and
 BYPASS_B stop at x = 3.5 um, next to the inverter. In the extracted netlist each filtered line
-couples 1.7 fF to 1.8 fF in all to the unfiltered and switching lines, about 0.4 fF of it to its
-raw line, and VREG couples 0.18 fF to VBN_R.
+couples 1.9 fF to 2.2 fF in all to the unfiltered and switching lines, 0.35 fF to 0.62 fF of it
+to its raw line, and VREG couples 0.18 fF to VBN_R.
 
 Each filter has a transmission gate (MBYNN and MBYNP for VBN, then VBNC, VBPC and VREG) in a
 separate column, with the raw line on a riser at one side and the filtered line at the other.
 Alternate columns are mirrored, so that neighbouring risers carry the same kind of line, and a
 VSS riser runs up the middle of each column.
 
-The PMOS mirror is one row of ten single-finger units, MPN MPR MPV MPR MPT MPR MPR MPV MPR MPN,
-with a dummy at each end. The MPR fingers are 0.45 um wide and all others 0.5 um, and the
+The PMOS mirror is one row of sixteen single-finger units, four MPN, then MPR MPV MPR MPT MPR MPR
+MPV MPR, then four MPN, with a dummy at each end. The MPR fingers are 0.45 um wide and all others 0.5 um, and the
 narrower ones sit lower so that every gate contact lands on the one VBP gate line. The cascodes
 stand in the row above their units, MPRC as two 0.5 um fingers in each MPR column and MPVC and
 MPTC as one. MPN has no cascode, and its drains join on a metal2 line between the rows that rises
-to VCG. The MPR and MPV units likewise share their middle node on a metal2 line. The NMOS row
-holds MNT between two dummies, then six columns of the lvt reference MNR, each under its MNRC,
-between two lvt dummies. A dummy has all its terminals on its rail (VDD or VSS), so LVS drops it.
+to VCG. The MPR and MPV units likewise share their middle node on a metal2 line. The bottom NMOS
+row holds MNT between two dummies. Above it the lvt reference MNR stands in four rows of six
+columns, each finger under its MNRC and each row between two lvt dummies, and the rows share NNR
+on a metal2 strap down the middle of the block. A dummy has all its terminals on its rail (VDD or
+VSS), so LVS drops it.
 
 The band over the mirror holds MCLR as two rows of 11 fingers in a separate n-well, tapped to
 VCM, with its drains strapped to its gate line in li. It rises to VCLP at its left end, where the
 mirror below has no riser. MCMR stands to its right with its drains on a bar that the mirror's
 VDD riser crosses and contacts. Further right are MPVS in an n-well on VDD, then MNVD and MNV,
 whose sources share a bar to the right VSS riser. The tap rail over the band is VCM over MCLR and
-MCMR, whose sources it takes, VDD over MPVS and VSS at the right end.
+MCMR, whose sources it takes, VDD over MPVS and VSS at the right end. A substrate tap under MCMR
+rises to the VSS shield track, since the VSS rail at the bottom edge is too far away for the
+latch-up rule.
 
 The filter resistors RFN, RFC, RFP and RFV alternate in direction, so that like ends of
-neighbours face each other. CFN, CFC, CFP and CFV hold VBN, VBNC, VBPC and VREG, and CVM holds
-VCM. Because Magic extracts a snake resistor 4.16 um shorter than the sum of its fingers and
+neighbours face each other. CFN, CFC, CFP and CFV hold VBN, VBNC, VBPC and VREG, CCG holds VCG
+and CVM holds VCM. Because Magic extracts a snake resistor 4.16 um shorter than the sum of its fingers and
 0.13 um longer at each bend, the script sets the finger length from the schematic's L, and the
 extracted lengths agree with it to 0.1%.
 
 | port | layer | runs |
 |---|---|---|
-| IBIAS | metal3 track at y = 21.2 um | left edge to right edge |
-| BYPASS | metal3 track at y = 15.6 um | left edge to x = 3.5 um |
-| VBP | metal3 track at y = 22.0 um | left edge to right edge |
-| VBPC | metal3 track at y = 27.6 um | left edge to right edge |
-| VBN | metal3 track at y = 29.2 um | left edge to right edge |
-| VBNC | metal3 track at y = 28.4 um | left edge to right edge |
-| VBT | metal3 track at y = 19.6 um | left edge to right edge |
-| VCM | metal3 track at y = 17.2 um | left edge to right edge |
-| VCG | metal3 track at y = 18.8 um | left edge to right edge |
-| VCLP | metal3 track at y = 18.0 um | left edge to right edge |
-| VREG | metal3 track at y = 26.8 um | left edge to right edge |
-| VDD | metal3 tracks at y = 14.0 um and 16.4 um | left edge to right edge |
-| VSS | metal3 tracks at y = 26.0 um and 30.0 um | left edge to right edge |
+| IBIAS | metal3 track at y = 34.35 um | left edge to right edge |
+| BYPASS | metal3 track at y = 28.75 um | left edge to x = 3.5 um |
+| VBP | metal3 track at y = 35.15 um | left edge to right edge |
+| VBPC | metal3 track at y = 40.75 um | left edge to right edge |
+| VBN | metal3 track at y = 42.35 um | left edge to right edge |
+| VBNC | metal3 track at y = 41.55 um | left edge to right edge |
+| VBT | metal3 track at y = 32.75 um | left edge to right edge |
+| VCM | metal3 track at y = 30.35 um | left edge to right edge |
+| VCG | metal3 track at y = 31.95 um | left edge to right edge |
+| VCLP | metal3 track at y = 31.15 um | left edge to right edge |
+| VREG | metal3 track at y = 39.95 um | left edge to right edge |
+| VDD | metal3 tracks at y = 27.15 um and 29.55 um | left edge to right edge |
+| VSS | metal3 tracks at y = 39.15 um and 43.15 um | left edge to right edge |
 
 ![iref_mirror layout](doc/plots/iref_mirror_layout.png)
 
