@@ -108,7 +108,10 @@ kit's ``sky130_fd_sc_hd__buf_2``:
      - 10 MHz
    * - rst_n
      - input
-     - asynchronous reset, low for at least 3 us after VDD and IBIAS are up
+     - asynchronous reset, low for at least 3 us after VDD and IBIAS are up. The dark offset
+       figures hold at the supply and temperature at which the calibration ran. A change of supply
+       or temperature after it moves the dark level by more than the specification's dark offset
+       limit, so the calibration must be run again by pulsing rst_n.
    * - comp
      - input
      - DOUT
@@ -181,7 +184,7 @@ reset before the first frame.
 Electrical characteristics
 --------------------------
 
-The figures come from the CI run of commit 9c5c05c unless the source names a record. The corners
+The figures come from the CI run of commit e871f58 unless the source names a record. The corners
 are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 70 C) and ff_hot (ff,
 1.98 V, 70 C), with the passives high at ss and low at ff. The typical figure is the one at tt.
 The benches load IOUT with the next stage's diode and read that diode's current, except the
@@ -199,93 +202,93 @@ headroom bench, which holds IOUT at each end of the diode's range.
      - source
    * - full-scale Iout
      - 250 mV swing
-     - 4.34
-     - 4.99
-     - 5.02
+     - 4.56
+     - 5.21
+     - 5.23
      - uA
      - extracted, transfer
    * - full-scale read after calibration
-     - column with its logic, the row swung 220 mV at the slow corners in this run
-     - 4.21
-     - 4.95
-     - 5.05
+     - column with its logic, the row swung 250 mV
+     - 4.76
+     - 5.02
+     - 5.24
      - uA
      - extracted, calibrate
    * - full-scale Iout, IBIAS 10% low
-     - 250 mV swing, ss_hot
+     - 250 mV swing, ss_hot, record of commit d49690a
      - 4.15
      -
      -
      - uA
      - extracted, transfer (record)
    * - full-scale read after calibration, IBIAS 10% low
-     - ss_hot, the row swung 220 mV in this run
-     - 3.90
+     - ss_hot, the row swung 250 mV, record of commit d49690a
+     - 4.32
      -
      -
      - uA
      - extracted, calibrate (record)
    * - Iout at mid-swing
      - 125 mV swing, calibrated code
-     - 2.76
-     - 3.11
-     - 3.19
+     - 2.77
+     - 3.15
+     - 3.20
      - uA
      - extracted, model bench
    * - model error at mid-swing
      - magnitude
      -
-     - 0.57
-     - 2.51
+     - 0.13
+     - 1.87
      - %
      - model against extracted
    * - transconductance at dark
      - sqrt(2K'(W/L)Iref)
-     - 26.2
-     - 30.0
-     - 30.7
+     - 26.1
+     - 29.9
+     - 30.6
      - uS
      - model
    * - settling to 0.5%
-     - dark to full-scale row
-     - 59.6
-     - 59.6
-     - 82.2
+     - dark to full-scale row, against its value after a 3 us hold
+     - 56.5
+     - 56.5
+     - 70.9
      - ns
      - extracted, settle
    * - settling to 0.5%
      - full-scale to dark row
-     - 24.6
-     - 70.9
-     - 70.9
+     - 52.1
+     - 83.9
+     - 83.9
      - ns
      - extracted, settle
    * - settling to 0.5%
      - dim row after dark rows at -100 nA
-     - 95.8
-     - 143.2
-     - 144.1
+     - 96.1
+     - 102.6
+     - 144.6
      - ns
      - extracted, dim
    * - output excursion
      - beyond 0 to full scale, any instant
-     - 0.31
-     - 0.33
-     - 0.78
+     - 0.28
+     - 0.28
+     - 0.47
      - uA
      - extracted, settle
    * - Iout shift
      - IOUT across the next stage's range, dark and full-scale reads
-     - 0.38
-     - 0.38
-     - 0.54
+     - 0.35
+     - 0.35
+     - 0.48
      - nA
      - extracted, headroom
    * - headroom margin
      - least VDS - Vdsat in reset, dark and full-scale reads, IOUT at both ends of its range
-     - -186.3
-     - -8.3
-     - 51.8
+     - -184.9
+     - -6.8
+     - 45.9
      - mV
      - extracted, headroom
    * - calibration
@@ -297,55 +300,55 @@ headroom bench, which holds IOUT at each end of the diode's range.
      - extracted, calibrate
    * - offset before trim
      - dark row at code 0
-     - -422.5
-     - -50.7
-     - 133.9
+     - -196.2
+     - 171.7
+     - 343.2
      - nA
      - extracted, trim
    * - trim step
      -
-     - 36.3
-     - 36.9
      - 37.7
+     - 38.4
+     - 39.1
      - nA
      - extracted, trim
    * - trim range
      - smaller end from code 0
-     - 1129
-     - 1149
+     - 1168
+     - 1190
      -
      - nA
      - extracted, trim
    * - dark offset after calibration
      - magnitude, worst of 10 samples
      -
-     - 48.1
-     - 73.5
+     - 78.8
+     - 90.8
      - nA
      - extracted, calibrate
    * - dark row after calibration
      - mean and 3 sigma of 10 samples
-     - -26.2
+     - 4.7
      -
-     - 93.6
+     - 114.8
      - nA
      - extracted, calibrate
    * - dark row in a frame
      - worst dark row of a 64-row frame, 3 samples, tt
-     - 61.4
+     - 47.0
      -
-     - 74.9
+     - 61.8
      - nA
      - extracted, frame
    * - tail of a full-scale row
      - mean dark row after a full-scale row less the next frame's, 3 samples, tt
-     - 1.0
+     - -5.0
      -
-     - 5.2
+     - -0.2
      - nA
      - extracted, frame
    * - clipped dark reads
-     - S more than 100 mV above VCM, 40 calibrate and 3 frame runs
+     - S more than 100 mV above VCM or a read under 1 nA, 40 calibrate and 3 frame runs
      -
      - 0
      - 0
@@ -353,16 +356,16 @@ headroom bench, which holds IOUT at each end of the diode's range.
      - extracted, calibrate and frame
    * - clamp current at a dark read
      - positive dark read, 10 samples a corner
-     - 0.10
+     - 0.05
      -
-     - 4.08
+     - 2.48
      - nA
      - extracted, calibrate
    * - column FPN after calibration
      - sigma
-     - 0.31
-     - 0.39
-     - 0.44
+     - 0.37
+     - 0.37
+     - 0.45
      - % of full scale
      - model
    * - pixel spread of the dark error
@@ -373,31 +376,32 @@ headroom bench, which holds IOUT at each end of the diode's range.
      - nA
      - extracted pixel, model bench
    * - readout noise at the gate
-     - dark, 1 kHz to 20 MHz
-     - 369
-     - 370
-     - 487
+     - dark; IBIAS from a noiseless source; 1 kHz to 20 MHz
+     - 344
+     - 360
+     - 456
      - uV rms
      - extracted, .noise estimate
    * - readout noise at the gate
-     - full scale, 1 kHz to 20 MHz
-     - 608
-     - 677
-     - 749
+     - full scale: gate 250 mV below its level in reset, short of a full-scale discharge by the
+       reset's step; IBIAS from a noiseless source; 1 kHz to 20 MHz
+     - 594
+     - 662
+     - 733
      - uV rms
      - extracted, .noise estimate
    * - reset-state noise at the gate
-     - in reset, 1 kHz to 20 MHz
-     - 228
-     - 228
-     - 307
+     - in reset; IBIAS from a noiseless source; 1 kHz to 20 MHz
+     - 227
+     - 227
+     - 305
      - uV rms
      - extracted, .noise estimate
    * - total noise at the gate
-     - root sum of squares of the reset-state and the worse read figure
-     - 663
-     - 714
-     - 785
+     - root sum of squares of the reset-state and the worse read figure, under their conditions
+     - 650
+     - 700
+     - 769
      - uV rms
      - extracted, .noise estimate
    * - reset noise at the gate
@@ -430,14 +434,14 @@ headroom bench, which holds IOUT at each end of the diode's range.
      - model
    * - regulation loop phase margin
      - dark and full-scale column currents
-     - 71.0
-     - 72.6
-     - 76.1
+     - 71.2
+     - 72.7
+     - 76.2
      - deg
      - extracted, loop
    * - reset loop phase margin
      - MT diode-connected through MS, COL and MR
-     - 62.7
+     - 63.2
      - 88.3
      - 89.8
      - deg
@@ -445,7 +449,7 @@ headroom bench, which holds IOUT at each end of the diode's range.
    * - column power
      - row readout, tt
      -
-     - 71.5
+     - 84.5
      -
      - uW
      - extracted, power
@@ -454,16 +458,25 @@ Dark level
 ----------
 
 The dark offset is what the calibration leaves of the column's offset, read right after a row's
-reset. Because VCM stands for S at a dark read, the search ends with a positive pedestal. Every
-dark read of the CI run was positive, the least 4.1 nA (calibrate bench, ss_cold), and the dark
-rows of the frame average 54 to 66 nA. A dark level below zero reads black, so the benches
-count a dark read with S more than 100 mV above VCM as clipped, a failure rather than a small
-offset. At a positive dark read the clamp still carries a little current, which the next stage
-sees as part of the pedestal.
+reset. VCM stands for S at a dark read, so the search aims at a positive pedestal, and the dark
+rows of the CI run centre near 55 to 66 nA. At the slow corners the pedestal can still come close
+to zero in a few mismatch samples: the least dark read was 4.3 nA at ss_cold and 2.3 nA at
+ss_hot. A column whose pedestal falls to zero reads black in the dark, as two of thirty samples
+at ss_cold did in the calibration over thirty samples of commit 9c5c05c (``doc/records.rst``),
+before the bias cell's change. A dark level below zero reads black, so the benches count a dark
+read as clipped when S stands more than 100 mV above VCM or the read is under 1 nA, a failure
+rather than a small offset. No calibrate or frame read of the CI run was clipped. At a positive
+dark read the clamp still carries a little current, which the next stage sees as part of the
+pedestal. The dark rows now centre so high that their spread over ten samples reaches past
+100 nA at ss_hot and ff_hot (``dark_spread`` in ``signoff/pending``).
 
-In a frame the worst dark row is the one read after a full-scale row, because the next stage's
-diode is still discharging when it is sampled. The tail row of the table gives how much such a
-row reads above a dark row that follows a dark one.
+The dark offset figures hold at the supply and temperature at which the calibration ran. A change
+of supply or temperature after it moves the dark level by more than the specification's dark
+offset limit, so the calibration must be run again by pulsing rst_n.
+
+In a frame a dark row read after a full-scale row can differ from one read after a dark row. The
+tail row of the table gives how much such a row reads above a dark row that follows a dark one.
+In the CI run it read 0.2 to 5.0 nA below.
 
 The dark signal is what the photodiode node's own leakage adds over a frame, mostly the kit
 junction's reverse current at 70 C. It is the same in every column, so the calibration cannot see
@@ -481,7 +494,12 @@ Noise
 
 Every noise figure is an estimate from ``.noise``, since ngspice has no periodic noise analysis.
 The read figures are taken at the read operating point with IOUT loaded by the next stage's diode.
-The diode's own noise belongs to the next stage and is taken out of them (374 to 492 uV at the
+The full-scale point has the gate 250 mV below its level in reset, short of a full-scale discharge
+by the reset's step: the reset leaves the gate below that level, so the discharge from the dark
+read is smaller than 250 mV. Every figure takes IBIAS from a noiseless source; the noise of the
+IBIAS source adds to these figures. A full 250 mV discharge from the dark read and a real IBIAS
+source each raise the noise, and no committed run gives the figures under those conditions.
+The diode's own noise belongs to the next stage and is taken out of them (377 to 495 uV at the
 gate, printed as ``next_stage_uv``).
 
 The reset-state figure (``vn_reset_uv``) is the noise at the open gate in reset over the same
@@ -490,13 +508,13 @@ The reset loop crosses unity gain at 17 to 22 MHz and its noise reaches far past
 freezes the whole band onto the gate, so the in-band figure understates the noise that the reset
 leaves. The total noise is the root sum of squares of the reset-state figure and the worse of the
 two read figures (``vn_total_uv``, review finding E11). The model's kT/C of the photodiode node
-counts the whole band, and with it in place of the reset-state figure the sum is 698 to 864 uV.
+counts the whole band, and with it in place of the reset-state figure the sum is 686 to 850 uV.
 
 Plots
 -----
 
 The plots are made by ``doc/plot_datasheet.py`` from the spec folder of the CI run of commit
-9c5c05c.
+e871f58.
 
 .. figure:: plots/transfer.png
 
@@ -505,8 +523,9 @@ The plots are made by ``doc/plot_datasheet.py`` from the spec folder of the CI r
 
 .. figure:: plots/settling.png
 
-   Iout of a full-scale row read after a dark row, at tt. The step near 150 ns comes with the
-   rise of RSTMODE.
+   Iout of a full-scale row read after a dark row and held selected for 3 us, at tt. The right
+   panel shows the 0.5% band around the value at the end of the hold, with the 10 MHz clock's
+   ripple on it.
 
 .. figure:: plots/noise.png
 
@@ -572,29 +591,34 @@ Limits not met
 --------------
 
 These rows of our own, taken from the design review, and one target of the plan are not met at
-every corner. They stand in ``signoff/pending`` with their attempts.
+every corner. At the slow corners the pedestal can still come within a few nA of zero in a few
+mismatch samples, and a column whose pedestal falls to zero reads black in the dark. They stand in ``signoff/pending`` with their attempts.
 
-- Dim row after dark rows, 100 ns: 143.2 ns at tt, 144.1 ns at ss_cold and 144.1 ns at ss_hot.
+- Dim row after dark rows, 100 ns: 102.6 ns at tt, 144.1 ns at ss_cold and 144.6 ns at ss_hot.
   Each reset phase lifts S into the clamp, 0.26 to 0.37 V above its dark level, and the dim row
   has to bring it back.
-- Headroom margin, 50 mV: -8.3 mV at tt, 20.5 mV at ss_hot and -186.3 mV at ff_hot. Every miss is
-  the read diode's cascode MPINC at a full-scale read, where the read current is about a fifth of
-  the reset current.
-- Full scale with IBIAS 10% low at ss_hot, 4.3 uA asked: not met. The transfer bench gives
-  4.15 uA at a 250 mV swing, and the calibrate bench's full-scale read 3.90 uA with its row swung
-  220 mV. The calibrate bench now sizes that row to 250 mV (design notes).
-- The stretch settling target, 50 ns, is missed at every corner (59.6 to 82.2 ns).
+- Headroom margin, 50 mV: -6.8 mV at tt, 45.9 mV at ss_cold, 21.5 mV at ss_hot and -184.9 mV at
+  ff_hot. The misses at tt, ss_hot and ff_hot are the read diode's cascode MPINC at a full-scale
+  read, where the read current is about a fifth of the reset current, and the one at ss_cold is
+  MCG at a dark read.
+- Full scale with IBIAS 10% low at ss_hot, 4.3 uA asked: not met in the transfer bench, which
+  gives 4.15 uA at a 250 mV swing (record of commit d49690a). The calibrate bench's full-scale
+  read gave 4.32 uA there.
+- Dark rows over ten samples within 100 nA: 114.8 nA at ss_hot and 105.2 nA at ff_hot, as the
+  mean plus three sigma.
+- The stretch settling target, 50 ns, is missed at every corner (56.5 to 70.9 ns).
 
 Runs
 ----
 
-- Transistor and model figures: the CI run of commit 9c5c05c (``.ci/run`` on a clean clone beside
-  ``../shared`` with an empty HOME, 2026-12-26, 50 minutes on 8 cores and 223 minutes of CPU). The
-  four drawn cells' configurations ended SIGNOFF PASS. The column ended SIGNOFF FAIL and
-  ``.ci/run`` exited 1, because ``signoff/pending`` at that commit still listed three rows that the
-  run met (``output_excursion``, ``dark_spread`` and ``clipped_dark_reads``). The two rows that it
-  missed, ``dim_after_dark`` and ``headroom_margin``, were open.
+- Transistor and model figures: the CI run of commit e871f58 (``.ci/run`` on a clean clone beside
+  ``../shared`` with an empty HOME, 2026-12-26, 2 hours 7 minutes on 8 cores and 583 minutes of CPU, with
+  another sweep beside it for 43 of those minutes). The four drawn cells' configurations ended
+  SIGNOFF PASS. The column ended SIGNOFF FAIL and ``.ci/run`` exited 1, because
+  ``signoff/pending`` at that commit still listed ``clipped_dark_reads``, which the run met, and did
+  not list ``dark_spread``, which it missed. The other rows that it missed, ``dim_after_dark`` and
+  ``headroom_margin``, were open.
 - Record of full scale with IBIAS 10% low: ``signoff sim signoff/column.toml transfer calibrate
-  --corner ss_hot --samples 0 --at ibias=4.5u`` at commit 9c5c05c.
-- The plots: ``make datasheet-plots`` on the spec folder of the CI run of commit 9c5c05c. The
-  layout plots are those of commit 05e20df, whose layout scripts commit 9c5c05c keeps.
+  --corner ss_hot --samples 0 --at ibias=4.5u`` at commit d49690a, before the bias cell's change.
+- The plots: ``make datasheet-plots`` on the spec folder of the CI run of commit e871f58. The
+  layout plots are made by ``make plots`` from the layout scripts of that commit.

@@ -826,6 +826,9 @@ CI time with the common-gate output
   took 1289 s alone at commit 406a440, and the 44 calibrate runs grew as well. The new output's
   devices are few, so the extra time goes into the solver's steps. S swings into the clamp at
   every reset phase, which is the likely reason, but it has not been measured apart.
+- The CI run of commit e871f58 used 583 minutes of CPU and 2 hours 7 minutes, with another sweep
+  beside it for 43 minutes. Its frame runs took about 90 minutes each. How much of that is the
+  bias cell of that commit and how much the load has not been measured apart.
 - Status: listed in ``signoff/pending``.
 
 Margins of extracted devices
@@ -870,3 +873,21 @@ Full-scale row still rising after its sample
   times the current they charge within the 3 us reset again. The settle bench now holds the
   full-scale row for 3 us and judges it against its value at the end of the hold, with the gate's
   own droop taken out.
+- Result: settling 56.5, 61.9, 70.9 and 60.6 ns at tt, ss_cold, ss_hot and ff_hot, and 62.5 ns
+  at ff, 1.62 V, 70 C, with Iout within 0.13% of its held value at 100 ns in every case
+  (CI run of commit e871f58, and ``signoff sim crossings/column.toml settle --corner
+  ff_70c_1v62_rc_low`` at that commit).
+
+Dark rows higher with the stronger NMOS reference
+-------------------------------------------------
+
+- Failure: after the bias cell's change the calibrated dark rows centre near 55 to 66 nA, and the
+  mean and three sigma of the ten samples reach 114.8 nA at ss_hot and 105.2 nA at ff_hot
+  against 100 nA (``dark_spread``, CI run of commit e871f58). At commit 9c5c05c the upper ends
+  were 93.6 and 90.9 nA, with the mean at ss_cold near 18 nA. No dark read was clipped.
+- Cause, likely but not measured apart: the search now runs on bias lines that are settled and
+  steady, so the pedestal is the one that VCM sets, a dark read of about 50 nA, plus up to one
+  trim step of 38 nA. The offset at code 0 also moved by about +220 nA, because the NMOS
+  reference's resistors are a quarter as long and their end resistance counts more.
+- Status: listed in ``signoff/pending``. The lever is a lower VCM target (MCMR wider, or less
+  current from MPVS), which keeps the pedestal positive and centres the rows lower.

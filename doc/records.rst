@@ -4,11 +4,23 @@ Records
 These are the runs that CI does not make: sweeps and long runs started by make targets or by a
 ``signoff sim`` command, each named with the commit that it ran on. Failures are recorded as well.
 
+Bias cell with 2.6 pF filters
+-----------------------------
+
+The records of the present bias cell, whose VBN and VBNC filters hold 2.6 pF, whose VCG has 1 pF
+and whose NMOS reference runs at four times its earlier current.
+
+Settling at ff, 1.62 V, 70 C (``signoff sim crossings/column.toml settle --corner
+ff_70c_1v62_rc_low`` at commit e871f58, 2026-12-26, drawn cells extracted): 62.5 ns against
+100 ns, with Iout 0.05% below its value at the end of the 3 us hold at 100 ns after row select.
+The other crossings and ``make calibrate-30`` have not been run on this bias cell.
+
 Common-gate output
 ------------------
 
-The records of the present output stage, with the common-gate device (MCG) between S and IOUT and
-the next stage's diode in every judged bench.
+The records of the common-gate output stage with the earlier bias cell (0.5 pF filters, no
+capacitor on VCG, the NMOS reference at a quarter of its present current), with the common-gate
+device (MCG) between S and IOUT and the next stage's diode in every judged bench.
 
 Full scale with IBIAS 10% low (``signoff sim signoff/column.toml transfer calibrate --corner
 ss_hot --samples 0 --at ibias=4.5u`` at commit 9c5c05c, 2026-12-26, drawn cells extracted): the

@@ -28,62 +28,63 @@ then the row sequence (five 100 ns clocks a row, Iout valid 100 ns after row sel
 
 ## Results
 
-Figures from the CI run of commit 9c5c05c (`.ci/run` on a clean clone beside `../shared` with an
-empty HOME, 2026-12-26, 50 minutes on 8 cores and 223 minutes of CPU). The column's benches
-simulate the four drawn cells as extracted and the trim DAC, the comparator and the readout's
-gates as schematics, so signoff's own table marks each row "on the schematic" and its note names
-those blocks. Where a row has mismatch samples, the worst sample of the corner is given. That run
-ended SIGNOFF FAIL only because its `signoff/pending` still listed rows that it met; the
-configuration is otherwise as committed.
+Figures from the CI run of commit e871f58 (`.ci/run` on a clean clone beside `../shared` with an
+empty HOME, 2026-12-26, 2 hours 7 minutes on 8 cores and 583 minutes of CPU, with another sweep beside it for
+43 of those minutes). The column's benches simulate the four drawn cells as extracted and the
+trim DAC, the comparator and the readout's gates as schematics, so signoff's own table marks each
+row "on the schematic" and its note names those blocks. Where a row has mismatch samples, the
+worst sample of the corner is given. That run ended SIGNOFF FAIL and `.ci/run` exited 1, because its
+`signoff/pending` still listed `clipped_dark_reads`, which it met, and did not yet list
+`dark_spread`, which it missed; `signoff/pending` now says both as the run found them.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| settling, dark to full scale | at most 100 ns | 59.6 | 73.7 | 82.2 | 61.1 | met |
-| settling, stretch | at most 50 ns | 59.6 | 73.7 | 82.2 | 61.1 | missed (stretch, gates nothing), pending |
+| settling, dark to full scale, against the row's value after a 3 us hold | at most 100 ns | 56.5 | 61.9 | 70.9 | 60.6 | met |
+| settling, stretch | at most 50 ns | 56.5 | 61.9 | 70.9 | 60.6 | missed (stretch, gates nothing), pending |
 | cal_clocks | at most 20 clocks | 18 | 18 | 18 | 18 | met |
-| dark_offset, 10 samples | at most 100 nA | 48.1 | 56.8 | 59.7 | 73.5 | met |
-| offset_before_trim | printed, nA | -50.7 | -422.5 | -408.0 | 133.9 | printed |
-| trim_range | at least 600 nA | 1149 | 1171 | 1136 | 1129 | met |
-| full_scale | at least 4.0 uA | 4.99 | 4.81 | 4.34 | 5.02 | met |
-| noise | at most 1000 uV rms | 677 | 608 | 632 | 749 | met |
-| power | at most 180 uW, tt | 71.5 | | | | met |
-| model_agreement, model against transistors | at most 3% | 0.57 | 1.39 | 2.51 | 1.21 | met |
-| fpn_stretch, model | at most 0.7% of full scale | 0.39 | 0.43 | 0.44 | 0.31 | met (stretch) |
-| function_corners | at least 4.0 uA | 4.95 | 4.80 | 4.21 | 5.05 | met |
-| function_frame, 3 samples | at most 100 nA, tt | 74.9 | | | | met |
-| loop_stability | at least 60 deg | 72.6 | 76.0 | 76.1 | 71.0 | met |
+| dark_offset, 10 samples | at most 100 nA | 78.8 | 73.4 | 75.4 | 90.8 | met |
+| offset_before_trim | printed, nA | 171.7 | -194.5 | -196.2 | 343.2 | printed |
+| trim_range | at least 600 nA | 1190 | 1212 | 1176 | 1168 | met |
+| full_scale | at least 4.0 uA | 5.21 | 5.03 | 4.56 | 5.23 | met |
+| noise, gate 250 mV below its level in reset, short of a full-scale discharge by the reset's step; IBIAS from a noiseless source | at most 1000 uV rms | 662 | 594 | 619 | 733 | met |
+| power | at most 180 uW, tt | 84.5 | | | | met |
+| model_agreement, model against transistors | at most 3% | 0.13 | 0.86 | 1.87 | 0.21 | met |
+| fpn_stretch, model | at most 0.7% of full scale | 0.37 | 0.44 | 0.45 | 0.41 | met (stretch) |
+| function_corners | at least 4.0 uA | 5.02 | 5.24 | 4.76 | 4.89 | met |
+| function_frame, 3 samples | at most 100 nA, tt | 61.8 | | | | met |
+| loop_stability | at least 60 deg | 72.7 | 76.1 | 76.2 | 71.2 | met |
 | logic_bench, failures | 0 | 0 | | | | met |
 | logic_reset, unknown outputs | 0 | 0 | | | | met |
 | flow_setup_slack | at least 0 ns | 3.59 | | | | met |
 | flow_hold_slack | at least 0 ns | 0.24 | | | | met |
 | flow_violations | 0 | 0 | | | | met |
-| noise_dark (project row) | at most 1000 uV rms | 370 | 369 | 487 | 415 | met |
-| dark_spread, mean and 3 sigma of 10 samples (project row) | within 100 nA | 60.2 | 73.3 | 93.6 | 90.9 | met |
-| dim_after_dark (project row) | at most 100 ns | 143.2 | 144.1 | 144.1 | 95.8 | missed at tt, ss_cold and ss_hot, pending |
-| output_excursion (project row) | at most 1 uA | 0.33 | 0.78 | 0.58 | 0.31 | met |
-| headroom_margin (project row) | at least 50 mV | -8.3 | 51.8 | 20.5 | -186.3 | missed at tt, ss_hot and ff_hot, pending |
-| output_shift (project row) | at most 3 nA | 0.38 | 0.45 | 0.50 | 0.54 | met |
-| reset_loop_stability (project row) | at least 60 deg | 88.3 | 62.7 | 72.3 | 89.8 | met |
+| noise_dark, IBIAS from a noiseless source (project row) | at most 1000 uV rms | 360 | 344 | 456 | 390 | met |
+| dark_spread, mean and 3 sigma of 10 samples (project row) | within 100 nA | 97.9 | 98.8 | 114.8 | 105.2 | missed at ss_hot and ff_hot, pending |
+| dim_after_dark (project row) | at most 100 ns | 102.6 | 144.1 | 144.6 | 96.1 | missed at tt, ss_cold and ss_hot, pending |
+| output_excursion (project row) | at most 1 uA | 0.28 | 0.47 | 0.39 | 0.29 | met |
+| headroom_margin (project row) | at least 50 mV | -6.8 | 45.9 | 21.5 | -184.9 | missed at every corner, pending |
+| output_shift (project row) | at most 3 nA | 0.35 | 0.48 | 0.48 | 0.46 | met |
+| reset_loop_stability (project row) | at least 60 deg | 88.3 | 63.2 | 72.6 | 89.8 | met |
 | clipped_dark_reads, 10 samples (project row) | 0 | 0 | 0 | 0 | 0 | met |
 | clipped_frame_reads, 3 samples (project row) | 0, tt | 0 | | | | met |
 
-Every dark read of the calibrate and frame benches was positive, so the calibration leaves a
-pedestal of a few tens of nA rather than rows below zero. The dark_spread figures are the outer
-end of the mean plus or minus three sigma of the ten samples' dark rows. The frame's worst dark row
-after a full-scale row reads 61.4 to 74.9 nA over the three samples, and its mean lies 1.0 to
-5.2 nA above that of the next frame's dark rows that follow no bright row. The noise figures take
-the next stage's own diode out (design notes, noise with less degeneration). The three planted
-faults were caught, and the lock check passed in all five configurations.
+The settling row judges the full-scale row against its value at the end of a 3 us hold with no
+reset, less the gate's own droop, and Iout was within 0.13% of that value 100 ns after row select
+at every corner. No calibrate or frame read was clipped, but the pedestal comes close to zero in
+a few samples at the slow corners: the least dark read was 4.3 nA at ss_cold and 2.3 nA at
+ss_hot. The dark_spread figures are the outer end of the mean plus or minus three sigma of the ten
+samples' dark rows. The frame's worst dark row reads 47.0 to 61.8 nA over the three samples, and the mean dark row
+after a full-scale row lies 0.2 to 5.0 nA below that of the next frame's dark rows that follow no
+bright row. The noise figures take IBIAS from a noiseless source, and the
+noise of the IBIAS source adds to them. They take the next stage's own diode out (design notes,
+noise with less degeneration). The three planted faults were caught, and the lock check passed in
+all five configurations.
 
-In that run the calibrate bench still exposed its full-scale row with a fixed photocurrent, which
-swings the gate 220 mV at the slow corners, so its function_corners figures there are low. The
-bench now sizes the row to 250 mV in the run (design notes, calibrate bench's full-scale row
-short of 250 mV).
-
-The two missed project rows, the stretch row and the other open items (full scale with IBIAS 10%
-low, the planted matching fault, CI's CPU) are listed in `signoff/pending` with their attempts,
-and the design notes give their causes. The logic bench also prints two departures of the
-start-up timing from the plan, apart from its failures, listed there too.
+The missed project rows, the stretch row and the other open items (full scale with IBIAS 10% low,
+the planted matching fault, CI's CPU, the calibration over thirty samples of an earlier commit)
+are listed in `signoff/pending` with their attempts, and the design notes give their causes. The
+logic bench also prints two departures of the start-up timing from the plan, apart from its
+failures, listed there too.
 
 ### Drawn cells
 
@@ -92,10 +93,10 @@ its one row is simulated on its extracted netlist at the four corners (same CI r
 
 | cell | size | row | limit | extracted, worst to best | verdict |
 |---|---|---|---|---|---|
-| pixel | 10.0 x 10.0 um | settling | at most 100 ns | 69.8 (ss_hot) to 48.7 ns | SIGNOFF PASS |
-| conveyor | 20.4 x 31.2 um | loop_stability | at least 60 deg | 70.6 (ff_hot) to 76.0 deg | SIGNOFF PASS |
-| iref_mirror | 95.1 x 129.7 um | full_scale | at least 4.0 uA | 4.51 (ss_hot) to 5.32 uA | SIGNOFF PASS |
-| subtractor | 28.5 x 19.5 um | settling | at most 100 ns | 74.4 (ss_hot) to 52.2 ns | SIGNOFF PASS |
+| pixel | 10.0 x 10.0 um | settling | at most 100 ns | 63.4 (ss_hot) to 48.7 ns | SIGNOFF PASS |
+| conveyor | 20.4 x 31.2 um | loop_stability | at least 60 deg | 70.7 (ff_hot) to 76.2 deg | SIGNOFF PASS |
+| iref_mirror | 95.1 x 129.7 um | full_scale | at least 4.0 uA | 4.73 (ss_hot) to 5.54 uA | SIGNOFF PASS |
+| subtractor | 28.5 x 19.5 um | settling | at most 100 ns | 65.5 (ss_hot) to 51.2 ns | SIGNOFF PASS |
 
 The cell configurations simulate the drawn pixel beside their own cell, so the column line's
 capacitance is in every cell's run, and the other cells as schematics. The four layout scripts
