@@ -53,7 +53,7 @@ def settle(folder, rows, excursion=False, excursion_from=0.0, hold=145e-9, droop
                 raise measure.MeasureError("the bright row's gate stands above its dark level")
             slope = (measure.value_at(times, iout, end) - measure.value_at(times, iout, start - 5e-9)) / swing
             current = [value - slope * (at_judged - level) if when > judged else value
-                   for when, value, level in zip(times, iout, gate)]
+                       for when, value, level in zip(times, iout, gate)]
             figures["gate_droop_mv"] = (at_judged - measure.value_at(times, gate, end)) * 1e3
         final = measure.value_at(times, current, end)
         figures[name] = measure.settling_time(times, current, start, end, scale=scale) * 1e9
@@ -171,7 +171,7 @@ def main(argv=None):
     parser.add_argument("--hold", type=float, default=145.0,
                         help="settle: time in ns after the bright row's select at which its final value is taken")
     parser.add_argument("--droop", action="store_true",
-                        help="settle: take the bright row's gate droop out of its final value (columns gate, gate_dark)")
+                        help="settle: take the bright row's gate droop after 100 ns out of its current (columns gate, gate_dark)")
     arguments = parser.parse_args(argv)
     if not arguments.folder:
         parser.error("give the run folder, or set SIGNOFF_DIR")
