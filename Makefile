@@ -10,7 +10,7 @@ CROSSINGS := ss_0c_1v62_rc_low,ff_70c_1v62_rc_low,ff_0c_1v98_rc_low,ff_70c_1v98_
 
 .PHONY: all netlists gds plots column test clean frame-mismatch calibrate-30 crossings noise-terms scene-change logic flow model-records datasheet-plots
 
-all: netlists gds spice/pixel_column.spice spice/pixel_column_lumped.spice build/rtl/column_ctrl.vvp build/rtl/row_decoder.vvp build/rtl/control.vvp build/rtl/control4.vvp benches/fixtures/control.spice benches/fixtures/control4.spice benches/generated/column_dut.spice
+all: netlists gds spice/pixel_column.spice spice/pixel_column_lumped.spice build/rtl/column_ctrl.vvp build/rtl/row_decoder.vvp benches/fixtures/control.spice benches/fixtures/control4.spice benches/generated/column_dut.spice
 
 netlists: $(NETLISTS) build/lumped/pixel_rows.spice
 
@@ -61,20 +61,13 @@ build/rtl/row_decoder.vvp: benches/fixtures/row_decoder.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s row_decoder -o $@ $<
 
-build/rtl/control.vvp: rtl/column_ctrl.sv benches/fixtures/row_decoder.sv benches/fixtures/control_logic.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -s control_logic -o $@ $^
+# the logic fixtures, with the sequencer synthesised to XSPICE gates by Yosys
+benches/fixtures/control.spice: benches/fixtures/control.py benches/fixtures/logic_gates.py rtl/column_ctrl.sv
+	$(PYTHON) $< control > $@.tmp && mv $@.tmp $@
 
 # four-row frames for the calibrate bench
-build/rtl/control4.vvp: rtl/column_ctrl.sv benches/fixtures/row_decoder.sv benches/fixtures/control_logic.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -s control_logic -P control_logic.ROWS=4 -o $@ $^
-
-benches/fixtures/control.spice: benches/fixtures/control.py
-	$(PYTHON) $< control '$$ROOT/build/rtl/control.vvp' > $@
-
-benches/fixtures/control4.spice: benches/fixtures/control.py
-	$(PYTHON) $< control4 '$$ROOT/build/rtl/control4.vvp' 4 > $@
+benches/fixtures/control4.spice: benches/fixtures/control.py benches/fixtures/logic_gates.py rtl/column_ctrl.sv
+	$(PYTHON) $< control4 4 > $@.tmp && mv $@.tmp $@
 
 benches/generated/column_dut.spice: benches/generate.py
 	$(PYTHON) $<

@@ -891,3 +891,86 @@ Dark rows higher with the stronger NMOS reference
   reference's resistors are a quarter as long and their end resistance counts more.
 - Status: listed in ``signoff/pending``. The lever is a lower VCM target (MCMR wider, or less
   current from MPVS), which keeps the pedestal positive and centres the rows lower.
+
+CI over its 120 minutes on a slower machine
+-------------------------------------------
+
+- Failure: the CI run of commit b620f28 did not end within CI's 120 minutes. On a slower machine
+  one nominal calibrate run at tt took 443 s of CPU at commit ac02797 and 246 s at commit 406a440,
+  whose run the table in the note on CI over its aim gives as 82 s: machines differ about
+  threefold in speed. At 443 s a calibrate run and about 90 minutes a frame run, the column's 44
+  calibrate and three frame runs alone needed close to 9 hours of CPU.
+- Cause: tolerances far tighter than the figures need. The decks ran at reltol 1e-4, and the
+  logic's co-simulated Icarus made ngspice set the truncation-error factor to 1 for the whole
+  circuit, seven times under SPICE's default. The factor could not be raised while the logic ran
+  in Icarus: a looser step control makes ngspice abandon more steps that end after a logic event,
+  and Icarus cannot step back (the notes on xtrtol and on the logic's row lines above).
+- Fix:
+
+  - The logic fixtures run ``rtl/column_ctrl.sv`` as ngspice's own XSPICE gates and
+    flip-flops, which Yosys synthesises (``benches/fixtures/logic_gates.py``), and the imager's
+    row decoder as XSPICE gates typed out by ``benches/fixtures/control.py``. Event-driven
+    gates step back with the analog solution, so the time-reversal hazard is gone. A flop's
+    output follows its clock by 1 ns and the decoder answers in 1 ns, as the co-simulation did,
+    and a decoded line rises 3 ns later than its decode. With the old tolerances the nominal
+    calibrate figures at the four corners moved by under 0.2 nA.
+  - The decks run at SPICE's defaults: reltol 1e-3, and ``xtrtol=7`` where the logic's gates
+    are present.
+
+  ``signoff sim signoff/column.toml BENCH --samples 0``, one thread each on the slower machine
+  (2026-12-27): before, at commit ac02797 (calibrate at tt and the other benches) or from the CI
+  run of commit e871f58 (calibrate at the other corners); gates alone, the commit of this note
+  with ``options = "reltol=1e-4"``; after, the commit of this note. The same commit at reltol
+  3e-5 gives 46.46 nA and 5.0170 uA at tt.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - figure
+       - before
+       - gates alone
+       - after
+     * - calibrate tt: dark row (nA), full-scale read (uA), CPU (s)
+       - 46.53, 5.0170, 443
+       - 46.45, 5.0171, 417
+       - 46.26, 5.0172, 136
+     * - calibrate ss_cold
+       - 53.75, 5.2421
+       - 53.75, 5.2421, 393
+       - 53.88, 5.2422, 123
+     * - calibrate ss_hot
+       - 61.56, 4.7587
+       - 61.52, 4.7587, 385
+       - 61.55, 4.7589, 127
+     * - calibrate ff_hot
+       - 73.37, 4.8930
+       - 73.19, 4.8929, 427
+       - 73.48, 4.8931, 146
+     * - settle tt: settling (ns), excursion (uA), CPU (s)
+       - 56.53, 0.2772, 161
+       -
+       - 56.51, 0.2775, 99
+     * - transfer tt: full scale (uA), CPU (s)
+       - 5.2094, 131
+       -
+       - 5.2095, 93
+     * - dim tt: settling (ns), CPU (s)
+       - 102.56, 291
+       -
+       - 102.02, 181
+
+  The trim codes are the same in every run (4, -6, -6 and 8).
+- Tried and not kept, as options added to the commit of this note (calibrate at tt unless
+  named):
+
+  - Device bypass, with ``options = "reltol=1e-4 bypass=1"``, saved a third of the time but
+    read the dark row at 35.5 nA against 46.4 nA. With a 5 ns step cap and ``xtrtol=7`` as well,
+    the dim bench read 85.2 ns against 102.6 ns.
+  - A 5 ns step cap in the decks, with ``options = "reltol=1e-4 xtrtol=7"``, moved the dark row
+    at ff_hot from 73.2 to 59.4 nA, and with ``options = "reltol=1e-4"`` the dim bench from
+    102.6 to 90.8 ns. The photodiode strobes and the benches' ramps are behavioural sources of
+    time with no breakpoints, which a long step can pass over. The looser reltol of the trial in
+    the note on the frame bench ran with a 10 ns cap, which is the likely reason that its dark
+    offsets moved.
+- Status: the CPU of a whole CI run is in ``signoff/pending`` until a run shows it within the
+  budget.

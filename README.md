@@ -318,10 +318,13 @@ scene-change study keep all 64 pixels.
 The first-cut schematics were laid out from device lists by short placement scripts that are not
 part of the project. The `.sch` files are the sources from here on and are edited in xschem.
 
-Bench fixtures (photodiode currents, row drivers, the next stage's input, the imager's row decoder
-and the logic wrapper for ngspice's d_cosim) are in `benches/fixtures/`. The regular parts of the
-benches are typed out by `benches/generate.py` into `benches/generated/`, and the logic fixtures by
-`benches/fixtures/control.py`.
+Bench fixtures (photodiode currents, row drivers, the next stage's input and the imager's row
+decoder) are in `benches/fixtures/`. The regular parts of the benches are typed out by
+`benches/generate.py` into `benches/generated/`, and the logic fixtures by
+`benches/fixtures/control.py`: the calibrate and frame benches run `rtl/column_ctrl.sv` as
+ngspice's XSPICE gates and flip-flops, which Yosys synthesises (`benches/fixtures/logic_gates.py`),
+and the row decoder as XSPICE gates. The benches run at SPICE's default tolerances, reltol 1e-3
+and a truncation-error factor of 7 (`xtrtol=7` where the gates are present).
 
 ## Model
 
