@@ -12,6 +12,11 @@ Start-up calibration of the whole column with its logic, then four rows read
 .param vdd=1.8
 * Photodiodes integrate here, so gmin must not drain them.
 .option gmin=1e-15
+* The search's decisions come from the comparator's regeneration at each clock, which needs a
+* tighter tolerance than the configuration's reltol of 1e-3: at 1e-3 two of four ss_hot samples,
+* and at 3e-4 one of four ff_hot samples, ended one code away from a run at 3e-5. At 1e-4 all
+* eight end on its codes.
+.option reltol=1e-4
 * The default solver, not KLU. At ff_hot KLU takes 40 ps steps through every reset after
 * calibration, with no node moving, and the run takes several times as long.
 

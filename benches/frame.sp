@@ -13,6 +13,11 @@ Whole column with its logic: calibration, reset pass, one 64-row frame and the n
 .param vdd=1.8
 * Photodiodes integrate here, so gmin must not drain them.
 .option gmin=1e-15
+* The search's decisions come from the comparator's regeneration at each clock, which needs a
+* tighter tolerance than the configuration's reltol of 1e-3: at 1e-3 two of four ss_hot samples,
+* and at 3e-4 one of four ff_hot samples, ended one code away from a run at 3e-5. At 1e-4 all
+* eight end on its codes.
+.option reltol=1e-4
 * The default solver, not KLU, which took about 35 minutes at tt against an hour. At ff_hot KLU
 * takes 40 ps steps through every reset after calibration, and with mismatch it stopped on a time
 * step too small in four of ten samples at ss_hot and in one of three at tt (design notes).

@@ -914,14 +914,14 @@ CI over its 120 minutes on a slower machine
     output follows its clock by 1 ns and the decoder answers in 1 ns, as the co-simulation did,
     and a decoded line rises 3 ns later than its decode. With the old tolerances the nominal
     calibrate figures at the four corners moved by under 0.2 nA.
-  - The decks run at SPICE's defaults: reltol 1e-3, and ``xtrtol=7`` where the logic's gates
-    are present.
+  - The decks run at SPICE's defaults, reltol 1e-3 and ``xtrtol=7`` where the logic's gates are
+    present (commit 43ff039).
 
   ``signoff sim signoff/column.toml BENCH --samples 0``, one thread each on the slower machine
   (2026-12-27): before, at commit ac02797 (calibrate at tt and the other benches) or from the CI
-  run of commit e871f58 (calibrate at the other corners); gates alone, the commit of this note
-  with ``options = "reltol=1e-4"``; after, the commit of this note. The same commit at reltol
-  3e-5 gives 46.46 nA and 5.0170 uA at tt.
+  run of commit e871f58 (calibrate at the other corners); gates alone, commit 43ff039 with
+  ``options = "reltol=1e-4"``; after, commit 43ff039. Commit 43ff039 with ``options =
+  "reltol=3e-5"`` gives 46.46 nA and 5.0170 uA at tt.
 
   .. list-table::
      :header-rows: 1
@@ -960,6 +960,27 @@ CI over its 120 minutes on a slower machine
        - 102.02, 181
 
   The trim codes are the same in every run (4, -6, -6 and 8).
+
+  The CI run of commit 43ff039 (clean clone beside ``../shared``, empty HOME, 2026-12-27) took
+  52 minutes on 8 cores and 17109 s of user time, against 2 hours 7 minutes and 34999 s for that
+  of commit e871f58. Its continuous figures agree with that run's: settling within 0.05 ns,
+  offsets before trim within 1.1 nA, the trim range within 0.03 nA, full scale within 0.3 nA and
+  the model's agreement within 0.006 points. Its decisions did not: 9 of the 40 calibrate
+  samples ended one trim code away, with dark rows up to 27 nA apart (the others within 2.4 nA),
+  the worst dark row of frame sample 3 went from 59.3 to 83.4 nA, and the model's FPN sigma at
+  ff_hot went from 0.41 to 1.33% of full scale. The
+  comparator decides from a small imbalance that its latch regenerates within a clock, and the
+  looser step control changes that imbalance. At ss_hot, samples 1 to 4 end on codes -6, -4, -7
+  and 5 at commit 43ff039 with ``options = "reltol=3e-5"``, as in the CI run of commit e871f58,
+  and on -6, -4, -6 and 4 at commit 43ff039. With ``options = "reltol=3e-4 xtrtol=7"`` they end
+  on the codes of the run at 3e-5, but ff_hot sample 4 ends on 19 where that run gives 18; with
+  ``options = "reltol=1e-4 xtrtol=7"`` the four samples at ss_hot and the four at ff_hot all end
+  on its codes. The model's comparator sigma at tt is 25.2 nA at reltol 1e-3, 18.5 nA at 3e-4
+  and 12.8 nA at 1e-4 (the model bench at commit 43ff039, its ``readout_offsets`` deck at 3e-4,
+  and the CI run of commit e871f58).
+- Fix, second part: the decks whose figures rest on the comparator's decisions, the calibrate
+  and frame benches and the model's ``readout_offsets`` deck, keep reltol 1e-4 themselves; the
+  truncation-error factor stays at 7.
 - Tried and not kept, as options added to the commit of this note (calibrate at tt unless
   named):
 

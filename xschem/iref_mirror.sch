@@ -44,7 +44,7 @@ C {lab_pin.sym} 20 330 0 1 {name=l15 lab=VCG}
 C {lab_pin.sym} -20 300 0 0 {name=l16 lab=VBP}
 C {lab_pin.sym} 20 270 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 20 300 0 1 {name=l18 lab=VDD}
-T {8 units, uncascoded so that VCG clears it at ss_cold. Four times the old current charges the filter caps within 2 us of IBIAS} 70 240 0 0 0.2 0.2 {}
+T {8 units, uncascoded so that VCG clears it at ss_cold. Four times the old current charges the filter caps within the 3 us power-on reset} 70 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 300 0 0 {name=RNC L=16.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 270 0 1 {name=l23 lab=VBNC_R}
 C {lab_pin.sym} 900 330 0 1 {name=l24 lab=VBN_R}
@@ -110,7 +110,7 @@ T {filter, 1.2 us with its cap} 1420 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CFN model=cap_mim_m3_1 W=16 L=16 MF=5 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 1 {name=l75 lab=VBN}
 C {lab_pin.sym} 0 1530 0 1 {name=l76 lab=VSS}
-T {filter cap, 5 units, 2.6 pF: a full-scale step at S moves VBN under 0.4 mV} 70 1440 0 0 0.2 0.2 {}
+T {filter cap, 5 units, 2.6 pF: holds VBN through a full-scale step at S} 70 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 450 1500 0 0 {name=RFC L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 450 1530 0 1 {name=l77 lab=VBNC_R}
 C {lab_pin.sym} 450 1470 0 1 {name=l78 lab=VBNC}

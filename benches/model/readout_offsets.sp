@@ -3,6 +3,11 @@ Model parameters: the comparator's threshold and the DAC's steps, referred to th
 .include ../../spice/readout.spice
 .include ../fixtures/next_stage.spice
 
+* The comparator's threshold comes from its regeneration at each clock, which needs a tighter
+* tolerance than the configuration's reltol of 1e-3, as in the calibrate bench: the comparator's
+* sigma at tt came out at 25.2 nA at 1e-3 and 18.5 nA at 3e-4, against 12.8 nA at 1e-4.
+.option reltol=1e-4
+
 * SUPPLY AND BIAS
 vdd VDD 0 {vdd}
 ibias IBIAS 0 5u
