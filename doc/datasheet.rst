@@ -618,6 +618,12 @@ Runs
   ``signoff/pending`` at that commit still listed ``clipped_dark_reads``, which the run met, and did
   not list ``dark_spread``, which it missed. The other rows that it missed, ``dim_after_dark`` and
   ``headroom_margin``, were open.
+- The CI run of commit 85bb60d (2026-12-27), whose benches run the logic as XSPICE gates and at
+  SPICE's default tolerances except where the comparator decides, ended SIGNOFF OPEN with only the
+  rows of ``signoff/pending`` failing. Every calibrate run ends on the trim code of the run above,
+  with dark rows within 0.7 nA of it; the continuous figures agree within 1.1 nA, 0.05 ns and
+  0.01 points of the model's error, and the frame's worst dark rows within 0.8 nA. The README
+  gives that run's figures.
 - Record of full scale with IBIAS 10% low: ``signoff sim signoff/column.toml transfer calibrate
   --corner ss_hot --samples 0 --at ibias=4.5u`` at commit d49690a, before the bias cell's change.
 - The plots: ``make datasheet-plots`` on the spec folder of the CI run of commit e871f58. The

@@ -993,5 +993,20 @@ CI over its 120 minutes on a slower machine
     time with no breakpoints, which a long step can pass over. The looser reltol of the trial in
     the note on the frame bench ran with a 10 ns cap, which is the likely reason that its dark
     offsets moved.
-- Status: the CPU of a whole CI run is in ``signoff/pending`` until a run shows it within the
-  budget.
+- Result: the CI run of commit 85bb60d (clean clone beside ``../shared``, empty HOME,
+  2026-12-27) took 1 hour 19 minutes on 8 cores and 24285 s of user time (405 minutes). All 44
+  calibrate runs end on the trim codes of the CI run of commit e871f58, with dark rows within
+  0.7 nA of it; the frame's worst dark rows are 46.7, 61.0 and 59.4 nA against 47.0, 61.8 and
+  59.3 nA, and the model's FPN sigma 0.33 to 0.42% of full scale against 0.37 to 0.45%. The
+  frame runs took 47 to 51 minutes each, against about 90 in that run.
+- Found in that run: the model's pixel sigma, from its ``pixel_reset`` deck at reltol 1e-3, came
+  out at 7.6 nA at ss_hot against 15.9 nA in the CI run of commit e871f58, and its FPN sigma at
+  0.35% against 0.45%. Each pixel's error there is the charge that its reset switch leaves on the
+  held gate. Fix, third part: ``pixel_reset`` keeps reltol 1e-4 as well. ``signoff sim
+  signoff/column.toml model`` at the commit after 85bb60d (2026-12-27) gives the pixel sigma,
+  the comparator sigma and the FPN sigma of the CI run of commit e871f58 at all four corners to
+  within 0.0001 nA, 0.0004 nA and 0.0001 points (FPN 0.37, 0.44, 0.45 and 0.41%), and the
+  model's error within 0.007 points.
+- Status: 405 minutes is still over the 200 minutes of CPU that the work allows, and on a 2-core
+  machine of this speed CI would take about three and a half hours; listed in
+  ``signoff/pending``.

@@ -1,6 +1,10 @@
 Model parameters: the pixels' dark current error from reset to read
 
 .option gmin=1e-15
+* Each pixel's error is the charge that its reset switch leaves on the held gate, which needs a
+* tighter tolerance than the configuration's reltol of 1e-3: at 1e-3 the pixels' sigma at ss_hot
+* came out at 7.6 nA against 15.9 nA at 1e-4.
+.option reltol=1e-4
 
 * ONE PIXEL
 * The column forces the reset current into the diode-connected pixel, then RST falls slowly.

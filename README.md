@@ -28,30 +28,30 @@ then the row sequence (five 100 ns clocks a row, Iout valid 100 ns after row sel
 
 ## Results
 
-Figures from the CI run of commit e871f58 (`.ci/run` on a clean clone beside `../shared` with an
-empty HOME, 2026-12-26, 2 hours 7 minutes on 8 cores and 583 minutes of CPU, with another sweep beside it for
-43 of those minutes). The column's benches simulate the four drawn cells as extracted and the
-trim DAC, the comparator and the readout's gates as schematics, so signoff's own table marks each
-row "on the schematic" and its note names those blocks. Where a row has mismatch samples, the
-worst sample of the corner is given. That run ended SIGNOFF FAIL and `.ci/run` exited 1, because its
-`signoff/pending` still listed `clipped_dark_reads`, which it met, and did not yet list
-`dark_spread`, which it missed; `signoff/pending` now says both as the run found them.
+Figures from the CI run of commit 85bb60d (`.ci/run` on a clean clone beside `../shared` with an
+empty HOME, 2026-12-27, 1 hour 19 minutes on 8 cores and 405 minutes of CPU). The column's
+benches simulate the four drawn cells as extracted and the trim DAC, the comparator and the
+readout's gates as schematics, so signoff's own table marks each row "on the schematic" and its
+note names those blocks. Where a row has mismatch samples, the worst sample of the corner is
+given. The column ended SIGNOFF OPEN, with only the rows of `signoff/pending` failing, the four
+cells SIGNOFF PASS, and `.ci/run` exited 0. The next commit keeps reltol 1e-4 in the model's
+`pixel_reset` deck as well, which moves only fpn_stretch; that row gives its model bench run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| settling, dark to full scale, against the row's value after a 3 us hold | at most 100 ns | 56.5 | 61.9 | 70.9 | 60.6 | met |
-| settling, stretch | at most 50 ns | 56.5 | 61.9 | 70.9 | 60.6 | missed (stretch, gates nothing), pending |
+| settling, dark to full scale, against the row's value after a 3 us hold | at most 100 ns | 56.5 | 61.9 | 70.8 | 60.6 | met |
+| settling, stretch | at most 50 ns | 56.5 | 61.9 | 70.8 | 60.6 | missed (stretch, gates nothing), pending |
 | cal_clocks | at most 20 clocks | 18 | 18 | 18 | 18 | met |
-| dark_offset, 10 samples | at most 100 nA | 78.8 | 73.4 | 75.4 | 90.8 | met |
-| offset_before_trim | printed, nA | 171.7 | -194.5 | -196.2 | 343.2 | printed |
+| dark_offset, 10 samples | at most 100 nA | 78.7 | 73.4 | 75.5 | 90.6 | met |
+| offset_before_trim | printed, nA | 171.6 | -195.6 | -196.8 | 343.4 | printed |
 | trim_range | at least 600 nA | 1190 | 1212 | 1176 | 1168 | met |
 | full_scale | at least 4.0 uA | 5.21 | 5.03 | 4.56 | 5.23 | met |
 | noise, gate 250 mV below its level in reset, short of a full-scale discharge by the reset's step; IBIAS from a noiseless source | at most 1000 uV rms | 662 | 594 | 619 | 733 | met |
 | power | at most 180 uW, tt | 84.5 | | | | met |
-| model_agreement, model against transistors | at most 3% | 0.13 | 0.86 | 1.87 | 0.21 | met |
-| fpn_stretch, model | at most 0.7% of full scale | 0.37 | 0.44 | 0.45 | 0.41 | met (stretch) |
+| model_agreement, model against transistors | at most 3% | 0.14 | 0.85 | 1.87 | 0.21 | met |
+| fpn_stretch, model, from `signoff sim signoff/column.toml model` at the commit after 85bb60d | at most 0.7% of full scale | 0.37 | 0.44 | 0.45 | 0.41 | met (stretch) |
 | function_corners | at least 4.0 uA | 5.02 | 5.24 | 4.76 | 4.89 | met |
-| function_frame, 3 samples | at most 100 nA, tt | 61.8 | | | | met |
+| function_frame, 3 samples | at most 100 nA, tt | 61.0 | | | | met |
 | loop_stability | at least 60 deg | 72.7 | 76.1 | 76.2 | 71.2 | met |
 | logic_bench, failures | 0 | 0 | | | | met |
 | logic_reset, unknown outputs | 0 | 0 | | | | met |
@@ -59,8 +59,8 @@ worst sample of the corner is given. That run ended SIGNOFF FAIL and `.ci/run` e
 | flow_hold_slack | at least 0 ns | 0.24 | | | | met |
 | flow_violations | 0 | 0 | | | | met |
 | noise_dark, IBIAS from a noiseless source (project row) | at most 1000 uV rms | 360 | 344 | 456 | 390 | met |
-| dark_spread, mean and 3 sigma of 10 samples (project row) | within 100 nA | 97.9 | 98.8 | 114.8 | 105.2 | missed at ss_hot and ff_hot, pending |
-| dim_after_dark (project row) | at most 100 ns | 102.6 | 144.1 | 144.6 | 96.1 | missed at tt, ss_cold and ss_hot, pending |
+| dark_spread, mean and 3 sigma of 10 samples (project row) | within 100 nA | 97.8 | 99.1 | 114.8 | 105.0 | missed at ss_hot and ff_hot, pending |
+| dim_after_dark (project row) | at most 100 ns | 102.0 | 144.8 | 144.6 | 95.8 | missed at tt, ss_cold and ss_hot, pending |
 | output_excursion (project row) | at most 1 uA | 0.28 | 0.47 | 0.39 | 0.29 | met |
 | headroom_margin (project row) | at least 50 mV | -6.8 | 45.9 | 21.5 | -184.9 | missed at every corner, pending |
 | output_shift (project row) | at most 3 nA | 0.35 | 0.48 | 0.48 | 0.46 | met |
@@ -71,10 +71,10 @@ worst sample of the corner is given. That run ended SIGNOFF FAIL and `.ci/run` e
 The settling row judges the full-scale row against its value at the end of a 3 us hold with no
 reset, less the gate's own droop, and Iout was within 0.13% of that value 100 ns after row select
 at every corner. No calibrate or frame read was clipped, but the pedestal comes close to zero in
-a few samples at the slow corners: the least dark read was 4.3 nA at ss_cold and 2.3 nA at
+a few samples at the slow corners: the least dark read was 3.4 nA at ss_cold and 2.7 nA at
 ss_hot. The dark_spread figures are the outer end of the mean plus or minus three sigma of the ten
-samples' dark rows. The frame's worst dark row reads 47.0 to 61.8 nA over the three samples, and the mean dark row
-after a full-scale row lies 0.2 to 5.0 nA below that of the next frame's dark rows that follow no
+samples' dark rows. The frame's worst dark row reads 46.7 to 61.0 nA over the three samples, and the mean dark row
+after a full-scale row lies 0.3 to 4.8 nA below that of the next frame's dark rows that follow no
 bright row. The noise figures take IBIAS from a noiseless source, and the
 noise of the IBIAS source adds to them. They take the next stage's own diode out (design notes,
 noise with less degeneration). The three planted faults were caught, and the lock check passed in
@@ -93,10 +93,10 @@ its one row is simulated on its extracted netlist at the four corners (same CI r
 
 | cell | size | row | limit | extracted, worst to best | verdict |
 |---|---|---|---|---|---|
-| pixel | 10.0 x 10.0 um | settling | at most 100 ns | 63.4 (ss_hot) to 48.7 ns | SIGNOFF PASS |
+| pixel | 10.0 x 10.0 um | settling | at most 100 ns | 63.4 (ss_hot) to 48.6 ns | SIGNOFF PASS |
 | conveyor | 20.4 x 31.2 um | loop_stability | at least 60 deg | 70.7 (ff_hot) to 76.2 deg | SIGNOFF PASS |
 | iref_mirror | 95.1 x 129.7 um | full_scale | at least 4.0 uA | 4.73 (ss_hot) to 5.54 uA | SIGNOFF PASS |
-| subtractor | 28.5 x 19.5 um | settling | at most 100 ns | 65.5 (ss_hot) to 51.2 ns | SIGNOFF PASS |
+| subtractor | 28.5 x 19.5 um | settling | at most 100 ns | 65.4 (ss_hot) to 51.2 ns | SIGNOFF PASS |
 
 The cell configurations simulate the drawn pixel beside their own cell, so the column line's
 capacitance is in every cell's run, and the other cells as schematics. The four layout scripts
@@ -393,9 +393,9 @@ make model-records  # the model bench at the four corners, then the model's reco
 ```
 
 `make column` runs the frame bench's nominal sample at tt, which calibrates the column, gives
-every row its reset and reads a 64-row frame, and prints its figures after about half an hour on
-one core (each of the frame's three runs took 1894 s in the CI run of commit 9c5c05c, side by
-side with the end of the other benches).
+every row its reset and reads a 64-row frame, and prints its figures after about 50 minutes on
+one core (each of the frame's three runs took 2831 to 3074 s in the CI run of commit 85bb60d,
+side by side).
 `make calibrate-30`, `make frame-mismatch`, `make crossings`, `make scene-change` and `make model-records` run
 outside CI on two cores (`JOBS=4` gives more), and their results are recorded in `doc/records.rst`.
 
@@ -406,14 +406,17 @@ at 3 us.
 `.ci/run` installs the Python packages, runs `make test`, then `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`.
 
-`.ci/run` runs the five configurations side by side. On a clean clone of commit 9c5c05c beside
-`../shared` with an empty HOME (2026-12-26) it took 50 minutes on 8 cores and 223 minutes of CPU
-(13393 s of user time and 70 s of system time, measured on the whole of `.ci/run`), of which
-`signoff run` of the column took 2937 s. The four cell configurations ended SIGNOFF PASS within
-about 5 minutes. Signoff takes the column's runs in the order of its rows, so the frame's three
-runs at tt, about 32 minutes each on one thread, start after the 44 calibrate runs and set the
-length. The CPU is over the 200 minutes that the work allows, which `signoff/pending` lists; on a
-2-core machine it would take about two hours, an estimate that no run has checked.
+`.ci/run` runs the five configurations side by side. On a clean clone of commit 85bb60d beside
+`../shared` with an empty HOME (2026-12-27) it took 1 hour 19 minutes on 8 cores and 405 minutes
+of CPU (24285 s of user time and 121 s of system time, measured on the whole of `.ci/run`), of
+which `signoff run` of the column took 4693 s. The four cell configurations ended SIGNOFF PASS
+well before the column. Signoff takes the column's runs in the order of its rows, so the frame's
+three runs at tt, 47 to 51 minutes each on one thread, start about 25 minutes in, after the 44
+calibrate runs, and set the length. The machine of that run is about three times slower than
+that of the CI run of commit 406a440: one calibrate run of that commit took 246 s of CPU on it,
+against 82 s (design notes, CI over its 120 minutes on a slower machine). The CPU is over the 200 minutes that the work allows, which `signoff/pending`
+lists; on a 2-core machine of that speed the run would take about three and a half hours, an
+estimate that no run has checked.
 
 ## Documents
 
