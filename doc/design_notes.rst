@@ -1010,3 +1010,20 @@ CI over its 120 minutes on a slower machine
 - Status: 405 minutes is still over the 200 minutes of CPU that the work allows, and on a 2-core
   machine of this speed CI would take about three and a half hours; listed in
   ``signoff/pending``.
+
+Row line held high by a decode glitch
+-------------------------------------
+
+- Failure: in the first cut of the XSPICE row decoder, each line was a 7-input AND with a 3 ns
+  inertial rise, standing for the ``#(3, 0)`` of ``benches/fixtures/row_decoder.sv``. In the
+  calibrate fixture run alone at tt, SEL3 rose with SEL2 at the change from row 1 to row 2 and
+  never fell, and the calibrate bench read a dark row at 5.5 uA at tt and ff_hot.
+- Cause: the address bits come back through the kit buffers and cross mid-supply about 100 ps
+  apart, so the decode of row 3 (address 1 to 2 through 3) pulses for about 100 ps. ngspice's
+  inertial gate posted the rise 3 ns on and did not take it back when the decode fell.
+- Fix: each line is its decode ANDed with a copy of the decode 3 ns late (a transport delay), so
+  a line rises 3 ns after a steady decode and falls 1 ns after it ends, and a pulse shorter than
+  3 ns never reaches it. The row decoder now exists twice, in SystemVerilog for the logic bench
+  and as XSPICE gates for the transistor benches; ``tests/test_logic_gates.py`` checks that the
+  typed-out gates select the addressed row alone, for SEL and RST, and every row on row_all.
+  Their delays are not checked against each other by a test.

@@ -104,3 +104,39 @@ def test_sequencer_flops():
     falling = [line for line in flops if line.split()[2] == 'clk_b']
     set_to_one = [line for line in flops if line.split()[3] != 'NULL']
     assert (len(flops), len(falling), len(set_to_one)) == (31, 2, 2)
+
+
+def decoder(path):
+    """The row decoder of a logic fixture as a function of (row_sel, row_rst, row_all, address)."""
+    gates = {}
+    for line in path.read_text().splitlines():
+        words = line.replace('[', ' ').replace(']', ' ').split()
+        if words and (words[0].startswith('Adec_') or words[0].startswith('Ainv_addr')):
+            gates[words[-2]] = (words[-1], words[1:-2])
+    assert gates, f'{path} has no row decoder'
+
+    def lines(row_sel, row_rst, row_all, address):
+        values = {'r_row_sel': row_sel, 'r_row_rst': row_rst, 'r_row_all': row_all}
+        values.update({f'r_addr{bit}': (address >> bit) & 1 for bit in range(6)})
+
+        def value(node):
+            if node not in values:
+                model, inputs = gates[node]
+                got = [value(name) for name in inputs]
+                values[node] = {'decode_inv': lambda: 1 - got[0], 'decode_late': lambda: got[0],
+                                'decode_or': lambda: int(any(got))}.get(model, lambda: int(all(got)))()
+            return values[node]
+        rows = sorted(int(node[4:]) for node in gates if node.startswith('dsel'))
+        return ({row for row in rows if value(f'dsel{row}')}, {row for row in rows if value(f'drst{row}')})
+    return lines
+
+
+@pytest.mark.parametrize('name, rows', [('control.spice', 64), ('control4.spice', 5)])
+def test_row_decoder_selects_the_addressed_row_alone(name, rows):
+    lines = decoder(Path(__file__).resolve().parents[1] / 'benches' / 'fixtures' / name)
+    for address in (0, 1, 2, 3, 4, 37, 62, 63):
+        expected = {address} if address < rows else set()
+        assert lines(1, 0, 0, address) == (expected, set())
+        assert lines(0, 1, 0, address) == (set(), expected)
+        assert lines(0, 0, 1, address) == (set(), set(range(rows)))
+        assert lines(0, 0, 0, address) == (set(), set())
